@@ -1,0 +1,484 @@
+ota bench: open-loop gain, loop gain in the integrating and hold networks (Middlebrook), CM loop, swing, slew and supply current
+*
+* Instances of the cell `ota`, each with its own supply source (for its current):
+*   xa  integrating-phase network (ph2 static): CI = 8.3 pF from each output to the opposite
+*       input; at each input Cs = 2 pF, Ch1 = Ch2 = 8.3 pF to vcm through 200 Ohm.
+*   xb  hold-phase network (ph1 static): CI alone in feedback; each output charges Ch1 and Ch2
+*       (8.3 pF each, through 200 Ohm + 200 Ohm to vcmi) and the summer's 0.58 pF and 0.29 pF
+*       (through 500 Ohm to vcm).
+*   xc  open loop, legs off: DC gain and the swing sweep (DC feedback through 100 MOhm).
+*   xd  as xc with the legs on: supply current with the legs on.
+*   xe, xg  outputs shorted together through an ammeter (their common mode left to the CMFB),
+*       inputs overdriven by +-0.1 V: slew current per side, legs on / off.
+*   xh  outputs shorted as in xe: transconductance.
+* Every output carries a 0.3 pF wire load (Cw, estimated). Capacitors of the loop network are
+* cap_cmim; closed switches are plain 200 Ohm / 500 Ohm resistors (stand-ins for closed
+* transmission gates at tt). ion/iop come from bench current sources standing in for `bias`.
+* Phase and leg levels are DC through 1 kOhm.
+* Loop gain: a series voltage probe and a shunt current probe at each output (between the
+* cell's output pin and its net, which holds the CMFB sense pin), injected in antiphase (DM)
+* or in phase (CM); T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(load),
+* Ti = i(into driver)/i(into load). The CM loop broken at the outputs holds the CMFB loop.
+* Bench-only DC definitions: the inputs, held only by capacitors in a static phase, get
+* their DC from each output through a resistor (10 MOhm in xa/xb; 1 MOhm in xc/xd, where it
+* ends at a gate and carries no signal current)
+* and a (vcm - vcmi) level shift; the CMFB control node, held only by Cc/Cr, gets its DC
+* from each output through a large resistor (100 MOhm in xa/xb, 1 GOhm elsewhere) and a
+* battery of (vcm - vbn), the steady state of the switched-capacitor CMFB. Their corners
+* (< 2 kHz) are far below the unity-gain frequencies; xc/xd use 1 GOhm on the CMFB node so
+* that the open-loop gain is not loaded.
+
+.param vcmi_v = 0.30
+.param rsw = 200
+vcmsrc vcm 0 {vdd/2}
+vcmisrc vcmi 0 {vcmi_v}
+vhi hi 0 {vdd}
+
+* ------------------------------------------------------------------ A: integrating network
+vdda vdda 0 {vdd}
+iiona vdda iona dc 5u
+iiopa iopa 0 dc 5u
+ra1 0 ph1a 1k
+ra2 hi ph1ba 1k
+ra3 hi ph2a 1k
+ra4 0 ph2ba 1k
+ra5 0 lega 1k
+ra6 hi legba 1k
+xa vgpa vgna opa ona rpa rna vcm iona iopa ph1a ph1ba ph2a ph2ba lega legba vdda 0 ota
+vmpa opa apa dc 0
+vinjpa apa rpa dc 0 ac 0
+iinjpa 0 apa dc 0 ac 0
+vmna ona ana dc 0
+vinjna ana rna dc 0 ac 0 180
+iinjna 0 ana dc 0 ac 0 180
+cwpa rpa 0 0.3p
+cwna rna 0 0.3p
+xcipa vgna rpa cap_cmim w=74.4u l=74.4u
+xcina vgpa rna cap_cmim w=74.4u l=74.4u
+xcspa vgpa cspa cap_cmim w=36.5u l=36.5u
+xh1pa vgpa h1pa cap_cmim w=74.4u l=74.4u
+xh2pa vgpa h2pa cap_cmim w=74.4u l=74.4u
+rcspa cspa vcm {rsw}
+rh1pa h1pa vcm {rsw}
+rh2pa h2pa vcm {rsw}
+xcsna vgna csna cap_cmim w=36.5u l=36.5u
+xh1na vgna h1na cap_cmim w=74.4u l=74.4u
+xh2na vgna h2na cap_cmim w=74.4u l=74.4u
+rcsna csna vcm {rsw}
+rh1na h1na vcm {rsw}
+rh2na h2na vcm {rsw}
+* switch parasitics at the virtual ground (estimated)
+cwgpa vgpa 0 50f
+cwgna vgna 0 50f
+rdpa rpa dpa 10meg
+vlpa dpa vgna dc {vdd/2-vcmi_v}
+rdna rna dna 10meg
+vlna dna vgpa dc {vdd/2-vcmi_v}
+rbpa rpa bpa 100meg
+vbpa bpa xa.vctl dc 0.35
+rbna rna bna 100meg
+vbna bna xa.vctl dc 0.35
+
+* ------------------------------------------------------------------ B: hold network
+vddb vddb 0 {vdd}
+iionb vddb ionb dc 5u
+iiopb iopb 0 dc 5u
+rb1 hi ph1b 1k
+rb2 0 ph1bb 1k
+rb3 0 ph2b 1k
+rb4 hi ph2bb 1k
+rb5 0 legb 1k
+rb6 hi legbb 1k
+xb vgpb vgnb opb onb rpb rnb vcm ionb iopb ph1b ph1bb ph2b ph2bb legb legbb vddb 0 ota
+vmpb opb apb dc 0
+vinjpb apb rpb dc 0 ac 0
+iinjpb 0 apb dc 0 ac 0
+vmnb onb anb dc 0
+vinjnb anb rnb dc 0 ac 0 180
+iinjnb 0 anb dc 0 ac 0 180
+cwpb rpb 0 0.3p
+cwnb rnb 0 0.3p
+xcipb vgnb rpb cap_cmim w=74.4u l=74.4u
+xcinb vgpb rnb cap_cmim w=74.4u l=74.4u
+cwgpb vgpb 0 50f
+cwgnb vgnb 0 50f
+* Ch1, Ch2 sampling r: output switch, capacitor, switch to vcmi
+rh1pb rpb h1pb {rsw}
+xh1pb h1qb h1pb cap_cmim w=74.4u l=74.4u
+rq1pb h1qb vcmi {rsw}
+rh2pb rpb h2pb {rsw}
+xh2pb h2qb h2pb cap_cmim w=74.4u l=74.4u
+rq2pb h2qb vcmi {rsw}
+rh1nb rnb h1nb {rsw}
+xh1nb h1rb h1nb cap_cmim w=74.4u l=74.4u
+rq1nb h1rb vcmi {rsw}
+rh2nb rnb h2nb {rsw}
+xh2nb h2rb h2nb cap_cmim w=74.4u l=74.4u
+rq2nb h2rb vcmi {rsw}
+* summer's Cc (0.58 pF) and Cd (0.29 pF) taking r
+rscpb rpb scpb 500
+xscpb scpb vcm cap_cmim w=19.66u l=19.66u
+rsdpb rpb sdpb 500
+xsdpb sdpb vcm cap_cmim w=13.9u l=13.9u
+rscnb rnb scnb 500
+xscnb scnb vcm cap_cmim w=19.66u l=19.66u
+rsdnb rnb sdnb 500
+xsdnb sdnb vcm cap_cmim w=13.9u l=13.9u
+rdpb rpb dpb 10meg
+vlpb dpb vgnb dc {vdd/2-vcmi_v}
+rdnb rnb dnb 10meg
+vlnb dnb vgpb dc {vdd/2-vcmi_v}
+rbpb rpb bpb 100meg
+vbpb bpb xb.vctl dc 0.35
+rbnb rnb bnb 100meg
+vbnb bnb xb.vctl dc 0.35
+
+* ------------------------------------------------------------------ C: open loop, legs off
+vddc vddc 0 {vdd}
+iionc vddc ionc dc 5u
+iiopc iopc 0 dc 5u
+rc1 0 ph1c 1k
+rc2 hi ph1bc 1k
+rc3 hi ph2c 1k
+rc4 0 ph2bc 1k
+rc5 0 legc 1k
+rc6 hi legbc 1k
+xc vgpc vgnc opc onc opc onc vcm ionc iopc ph1c ph1bc ph2c ph2bc legc legbc vddc 0 ota
+cwpc opc 0 0.3p
+cwnc onc 0 0.3p
+* DC feedback with level shift; the swing sweep moves the two shifts apart (vod = 2 s)
+rfpc opc fpc 1meg
+vlpc fpc vgnc dc {vdd/2-vcmi_v} ac 0.5
+rfnc onc fnc 1meg
+vlnc fnc vgpc dc {vdd/2-vcmi_v} ac 0.5 180
+rbpc opc bpc 1g
+vbpc bpc xc.vctl dc 0.35
+rbnc onc bnc 1g
+vbnc bnc xc.vctl dc 0.35
+
+* ------------------------------------------------------------------ D: as C, legs on
+vddd vddd 0 {vdd}
+iiond vddd iond dc 5u
+iiopd iopd 0 dc 5u
+rd1 0 ph1d 1k
+rd2 hi ph1bd 1k
+rd3 hi ph2d 1k
+rd4 0 ph2bd 1k
+rd5 hi legd 1k
+rd6 0 legbd 1k
+xd vgpd vgnd opd ond opd ond vcm iond iopd ph1d ph1bd ph2d ph2bd legd legbd vddd 0 ota
+cwpd opd 0 0.3p
+cwnd ond 0 0.3p
+rfpd opd fpd 1meg
+vlpd fpd vgnd dc {vdd/2-vcmi_v}
+rfnd ond fnd 1meg
+vlnd fnd vgpd dc {vdd/2-vcmi_v}
+rbpd opd bpd 1g
+vbpd bpd xd.vctl dc 0.35
+rbnd ond bnd 1g
+vbnd bnd xd.vctl dc 0.35
+
+* ------------------------------------------------------------------ E: slew current, legs on
+vdde vdde 0 {vdd}
+iione vdde ione dc 5u
+iiope iope 0 dc 5u
+re1 0 ph1e 1k
+re2 hi ph1be 1k
+re3 hi ph2e 1k
+re4 0 ph2be 1k
+re5 hi lege 1k
+re6 0 legbe 1k
+xe vipe vine ope one ope one vcm ione iope ph1e ph1be ph2e ph2be lege legbe vdde 0 ota
+vshe ope one dc 0
+cwpe ope 0 0.3p
+cwne one 0 0.3p
+vsipe sipe 0 {vcmi_v+0.1}
+rsipe sipe vipe 1k
+vsine sine 0 {vcmi_v-0.1}
+rsine sine vine 1k
+rbpe ope bpe 1g
+vbpe bpe xe.vctl dc 0.35
+rbne one bne 1g
+vbne bne xe.vctl dc 0.35
+
+* ------------------------------------------------------------------ G: slew current, legs off
+vddg vddg 0 {vdd}
+iiong vddg iong dc 5u
+iiopg iopg 0 dc 5u
+rg1 0 ph1g 1k
+rg2 hi ph1bg 1k
+rg3 hi ph2g 1k
+rg4 0 ph2bg 1k
+rg5 0 legg 1k
+rg6 hi legbg 1k
+xg vipg ving opg ong opg ong vcm iong iopg ph1g ph1bg ph2g ph2bg legg legbg vddg 0 ota
+vshg opg ong dc 0
+cwpg opg 0 0.3p
+cwng ong 0 0.3p
+vsipg sipg 0 {vcmi_v+0.1}
+rsipg sipg vipg 1k
+vsing sing 0 {vcmi_v-0.1}
+rsing sing ving 1k
+rbpg opg bpg 1g
+vbpg bpg xg.vctl dc 0.35
+rbng ong bng 1g
+vbng bng xg.vctl dc 0.35
+
+* ------------------------------------------------------------------ H: transconductance
+vddh vddh 0 {vdd}
+iionh vddh ionh dc 5u
+iioph ioph 0 dc 5u
+rh1 0 ph1h 1k
+rh2 hi ph1bh 1k
+rh3 hi ph2h 1k
+rh4 0 ph2bh 1k
+rh5 0 legh 1k
+rh6 hi legbh 1k
+xh viph vinh oph onh oph onh vcm ionh ioph ph1h ph1bh ph2h ph2bh legh legbh vddh 0 ota
+vshh oph onh dc 0
+cwph oph 0 0.3p
+cwnh onh 0 0.3p
+vsiph siph 0 dc {vcmi_v} ac 0.5
+rsiph siph viph 1k
+vsinh sinh 0 dc {vcmi_v} ac 0.5 180
+rsinh sinh vinh 1k
+rbph oph bph 1g
+vbph bph xh.vctl dc 0.35
+rbnh onh bnh 1g
+vbnh bnh xh.vctl dc 0.35
+
+.control
+set num_threads=1
+* scalars and vectors used across analyses live in the const plot (visible from every plot)
+setplot const
+let vddv = 0
+let vcmv = 0
+let vcmiv = 0
+let tv_a = 0
+let tv_b = 0
+let ti_a = 0
+let ti_b = 0
+let tvc_a = 0
+let tvc_b = 0
+let gain_db = 0
+let gm_ms = 0
+let s = 0
+let sprev = 0
+let gprev = 0
+let swing = -1
+let g1 = 0
+let bad = 0
+* ---- operating point; batteries for the CMFB steady state vctl - vbn = vocm - vcm
+op
+let vbat = v(vcm) - v(iona)
+alter vbpa dc = vbat
+alter vbna dc = vbat
+let vbat = v(vcm) - v(ionb)
+alter vbpb dc = vbat
+alter vbnb dc = vbat
+let vbat = v(vcm) - v(ionc)
+alter vbpc dc = vbat
+alter vbnc dc = vbat
+let vbat = v(vcm) - v(iond)
+alter vbpd dc = vbat
+alter vbnd dc = vbat
+let vbat = v(vcm) - v(ione)
+alter vbpe dc = vbat
+alter vbne dc = vbat
+let vbat = v(vcm) - v(iong)
+alter vbpg dc = vbat
+alter vbng dc = vbat
+let vbat = v(vcm) - v(ionh)
+alter vbph dc = vbat
+alter vbnh dc = vbat
+op
+let vddv = v(hi)
+let vcmv = v(vcm)
+let vcmiv = v(vcmi)
+let i_off_ua = -1e6 * i(vddc)
+let i_on_ua = -1e6 * i(vddd)
+* legs on for 120 ns of ph1 and 40 ns of ph2 in a 390.625 ns clock
+let duty = 160 / 390.625
+let i_ota_ua = i_off_ua + duty * (i_on_ua - i_off_ua)
+* slew current per side: the current through the short between the outputs, which one
+* output sources and the other sinks
+let islew_ua = 1e6 * abs(i(vshe))
+let islew_off_ua = 1e6 * abs(i(vshg))
+let vocm_a_mv = 1e3 * ((v(opa) + v(ona)) / 2 - vcmv)
+let vocm_b_mv = 1e3 * ((v(opb) + v(onb)) / 2 - vcmv)
+let vicm_a = (v(vgpa) + v(vgna)) / 2
+echo "i_ota_ua = $&i_ota_ua"
+echo "i_off_ua = $&i_off_ua"
+echo "i_on_ua = $&i_on_ua"
+echo "islew_ua = $&islew_ua"
+echo "islew_off_ua = $&islew_off_ua"
+echo "vocm_err_int_mv = $&vocm_a_mv"
+echo "vocm_err_hold_mv = $&vocm_b_mv"
+echo "vicm_int_v = $&vicm_a"
+
+* ---- four AC runs: DM voltage, DM current, CM voltage, CM current injection
+alter vinjpa acmag = 1
+alter vinjna acmag = 1
+alter vinjpb acmag = 1
+alter vinjnb acmag = 1
+ac dec 20 1 1g
+let tv_a = -(v(apa) - v(ana)) / (v(rpa) - v(rna))
+let tv_b = -(v(apb) - v(anb)) / (v(rpb) - v(rnb))
+* open-loop gain of xc and transconductance of xh at 1 Hz (gm of one input device: the
+* short between the outputs carries gm vid / 2)
+let a0 = (v(opc) - v(onc)) / (v(vgpc) - v(vgnc))
+let gm0 = 2 * i(vshh) / (v(viph) - v(vinh))
+let gain_db = db(a0[0])
+let gm_ms = 1e3 * mag(gm0[0])
+alter vinjpa acmag = 0
+alter vinjna acmag = 0
+alter vinjpb acmag = 0
+alter vinjnb acmag = 0
+alter iinjpa acmag = 1
+alter iinjna acmag = 1
+alter iinjpb acmag = 1
+alter iinjnb acmag = 1
+ac dec 20 1 1g
+let ti_a = (-i(vmpa) + i(vmna)) / (i(vinjpa) - i(vinjna))
+let ti_b = (-i(vmpb) + i(vmnb)) / (i(vinjpb) - i(vinjnb))
+alter iinjpa acmag = 0
+alter iinjna acmag = 0
+alter iinjpb acmag = 0
+alter iinjnb acmag = 0
+alter vinjpa acmag = 1
+alter vinjna acmag = 1
+alter vinjna acphase = 0
+alter vinjpb acmag = 1
+alter vinjnb acmag = 1
+alter vinjnb acphase = 0
+ac dec 20 1 1g
+let tvc_a = -(v(apa) + v(ana)) / (v(rpa) + v(rna))
+let tvc_b = -(v(apb) + v(anb)) / (v(rpb) + v(rnb))
+alter vinjpa acmag = 0
+alter vinjna acmag = 0
+alter vinjpb acmag = 0
+alter vinjnb acmag = 0
+alter iinjpa acmag = 1
+alter iinjna acmag = 1
+alter iinjna acphase = 0
+alter iinjpb acmag = 1
+alter iinjnb acmag = 1
+alter iinjnb acphase = 0
+ac dec 20 1 1g
+let tic_a = (-i(vmpa) - i(vmna)) / (i(vinjpa) + i(vinjna))
+let tic_b = (-i(vmpb) - i(vmnb)) / (i(vinjpb) + i(vinjnb))
+* combine in this plot (same frequency scale)
+let t_1 = (tv_a * ti_a - 1) / (tv_a + ti_a + 2)
+let t_2 = (tv_b * ti_b - 1) / (tv_b + ti_b + 2)
+let t_3 = (tvc_a * tic_a - 1) / (tvc_a + tic_a + 2)
+let t_4 = (tvc_b * tic_b - 1) / (tvc_b + tic_b + 2)
+let f = frequency
+let nf = length(f)
+* unity crossing (first fall of |T| through 1) and phase margin, per loop; -1 = none found
+let ugf = vector(4)
+let pm = vector(4)
+let lt0 = vector(4)
+foreach kk 1 2 3 4
+  let tt = t_$kk
+  let mg = mag(tt)
+  let ph = 180 / pi * cph(tt)
+  let ix = $kk - 1
+  let ugf[ix] = -1
+  let pm[ix] = -1
+  let lt0[ix] = db(mg[0])
+  let k = 0
+  let done = 0
+  while k lt nf - 1
+    if done = 0
+      if mg[k] ge 1
+        if mg[k+1] lt 1
+          let x0 = log10(real(f[k]))
+          let x1 = log10(real(f[k+1]))
+          let y0 = log10(mg[k])
+          let y1 = log10(mg[k+1])
+          let fr = y0 / (y0 - y1)
+          let ugf[ix] = 10^(x0 + fr * (x1 - x0))
+          let pm[ix] = 180 + ph[k] + fr * (ph[k+1] - ph[k])
+          let done = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+end
+let ph_dc = 180 / pi * cph(t_1)
+let ph1hz_int = ph_dc[0]
+let lt_int = lt0[0]
+let lt_hold = lt0[1]
+echo "loop_dc_db_int = $&lt_int"
+echo "loop_dc_db_hold = $&lt_hold"
+echo "loop_phase_1hz_int_deg = $&ph1hz_int"
+if ugf[0] gt 0
+  let ugf_mhz = ugf[0] / 1e6
+  let pm_deg = pm[0]
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+end
+if ugf[1] gt 0
+  let ugf_hold_mhz = ugf[1] / 1e6
+  let pm_hold_deg = pm[1]
+  echo "ugf_hold_mhz = $&ugf_hold_mhz"
+  echo "pm_hold_deg = $&pm_hold_deg"
+end
+if ugf[2] gt 0
+  if ugf[3] gt 0
+    let ugf_cm_int_mhz = ugf[2] / 1e6
+    let ugf_cm_hold_mhz = ugf[3] / 1e6
+    let pm_cm_int_deg = pm[2]
+    let pm_cm_hold_deg = pm[3]
+    let pm_cm_deg = (pm[2] + pm[3] - abs(pm[2] - pm[3])) / 2
+    echo "ugf_cm_int_mhz = $&ugf_cm_int_mhz"
+    echo "ugf_cm_hold_mhz = $&ugf_cm_hold_mhz"
+    echo "pm_cm_int_deg = $&pm_cm_int_deg"
+    echo "pm_cm_hold_deg = $&pm_cm_hold_deg"
+    echo "pm_cm_deg = $&pm_cm_deg"
+  end
+end
+echo "gain_db = $&gain_db"
+echo "gm_ms = $&gm_ms"
+
+* ---- swing: step the output per side by s (vop = vcm + s, von = vcm - s) and find where
+* the incremental differential gain (at 1 Hz) falls to 60 dB; a failed step ends the sweep
+* and prints nothing
+let s = 0
+let sprev = 0
+let gprev = gain_db
+let bad = 0
+while s lt 0.6
+  let s = s + 0.01
+  let vlp = vcmv - vcmiv + s
+  let vln = vcmv - vcmiv - s
+  alter vlpc dc = vlp
+  alter vlnc dc = vln
+  op
+  ac lin 3 1 3
+  let g1 = -999
+  let gs = db((v(opc) - v(onc)) / (v(vgpc) - v(vgnc)))
+  let g1 = gs[0]
+  if g1 eq -999
+    let bad = 1
+    let s = 1
+  end
+  if swing lt 0
+    if g1 lt 60
+      let swing = sprev + (s - sprev) * (gprev - 60) / (gprev - g1)
+    end
+  end
+  let sprev = s
+  let gprev = g1
+  if swing gt 0
+    let s = 1
+  end
+end
+if bad eq 0
+  if swing gt 0
+    echo "swing_v = $&swing"
+  end
+end
+.endc
+.end

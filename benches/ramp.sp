@@ -1,0 +1,58 @@
+* munsdm ramp bench: the whole modulator on transistors under a 256-cycle differential ramp
+*
+* Schedule (T = 390.625 ns): supplies up from t = 0, en rises at 1 us; valid is due by 6 us
+* (wake row: 5 us); the input holds -0.5 FS (from t = 0), ramps to +0.5 FS from 44 us over
+* 256 clocks (100 us) and holds +0.5 FS for 48 clocks. measure/ramp.py (post) reads dout at each
+* rising clk, the input at each falling clk (the end of ph1, when the input is sampled), and
+* compares sinc3 of length 32 on both; it fails unless valid rose at least 96 clocks before the
+* ramp. Trim code 8 (mid-range, untrimmed). Power: supply current of vdd only, averaged over
+* the ramp (references, clock source and input source are the bench's).
+.include $ROOT/cells/resonator.spice
+.include $ROOT/cells/munsdm.spice
+.include $ROOT/benches/seq_cosim.inc
+.param fs_v=0.8 t_ramp=44u t_end=144u
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* bench references: ideal sources behind 20 Ohm (a reference buffer's output)
+Vcms vcm_s 0 {vdd/2}
+Rcm vcm_s vcm 20
+Vrps vrefp_s 0 {vdd/2+0.4}
+Rrp vrefp_s vrefp 20
+Vrns vrefn_s 0 {vdd/2-0.4}
+Rrn vrefn_s vrefn 20
+* input: differential ramp around vcm through 100 Ohm per side (a driver's output)
+Vinp inp_s 0 pwl(0 {vdd/2-0.25*fs_v} {t_ramp} {vdd/2-0.25*fs_v} {t_end} {vdd/2+0.25*fs_v} 200u {vdd/2+0.25*fs_v})
+Vinn inn_s 0 pwl(0 {vdd/2+0.25*fs_v} {t_ramp} {vdd/2+0.25*fs_v} {t_end} {vdd/2-0.25*fs_v} 200u {vdd/2-0.25*fs_v})
+Rinp inp_s inp 100
+Rinn inn_s inn 100
+* clock: 2.56 MHz, 1 ns edges, through 200 Ohm
+Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 194.3125n 390.625n)
+Rclk clk_s clk 200
+* enable at 1 us, through 1 kOhm
+Ven en_s 0 pwl(0 0 1u 0 1.001u {vdd})
+Ren en_s en 1k
+* trim code 8 (1000), through 1 kOhm
+Rt3 trim3 vdd 1k
+Rt2 trim2 vss 1k
+Rt1 trim1 vss 1k
+Rt0 trim0 vss 1k
+XSEQ clk en bias_ok bias_en int_rst valid vdd vss seq_cosim
+XDUT inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst bias_ok dout vdd vss munsdm_analog
+* dout and valid each load a kit inverter (the host's input)
+XLD1 dout_h dout vdd vss sg13g2_inv_1
+XLD2 valid_h valid vdd vss sg13g2_inv_1
+.tran 2n 163u
+.control
+set num_threads=1
+set wr_singlescale
+save v(dout) v(clk) v(inp) v(inn) v(valid) v(vdd) i(vdd)
+shell touch t_start.txt
+run
+shell touch t_end.txt
+wrdata ramp.dat v(dout) v(clk) v(inp) v(inn) v(valid)
+let pwr = -i(vdd)*v(vdd)
+meas tran p_avg avg pwr from=44u to=144u
+let power_uw = p_avg*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

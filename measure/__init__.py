@@ -1,0 +1,1 @@
+"""munsdm measurement code: figures that the benches print."""
