@@ -23,8 +23,9 @@ ota bench: open-loop gain, loop gain in the integrating and hold networks (Middl
 * their DC from each output through a resistor (10 MOhm in xa/xb; 1 MOhm in xc/xd, where it
 * ends at a gate and carries no signal current)
 * and a (vcm - vcmi) level shift; the CMFB control node, held only by Cc/Cr, gets its DC
-* from each output through a large resistor (100 MOhm in xa/xb, 1 GOhm elsewhere) and a
-* battery of (vcm - vbn), the steady state of the switched-capacitor CMFB. Their corners
+* from each output through a large resistor (10 MOhm in xa/xb, 1 GOhm elsewhere) and a
+* battery of (vcm - vbn) (a unity VCVS from vcm and that instance's vbn), the steady state
+* of the switched-capacitor CMFB: vctl - vbn = vocm - vcm. Their corners
 * (< 2 kHz) are far below the unity-gain frequencies; xc/xd use 1 GOhm on the CMFB node so
 * that the open-loop gain is not loaded.
 
@@ -74,10 +75,10 @@ rdpa rpa dpa 10meg
 vlpa dpa vgna dc {vdd/2-vcmi_v}
 rdna rna dna 10meg
 vlna dna vgpa dc {vdd/2-vcmi_v}
-rbpa rpa bpa 100meg
-vbpa bpa xa.vctl dc 0.35
-rbna rna bna 100meg
-vbna bna xa.vctl dc 0.35
+rbpa rpa bpa 10meg
+ebpa bpa xa.vctl vcm iona 1
+rbna rna bna 10meg
+ebna bna xa.vctl vcm iona 1
 
 * ------------------------------------------------------------------ B: hold network
 vddb vddb 0 {vdd}
@@ -128,10 +129,10 @@ rdpb rpb dpb 10meg
 vlpb dpb vgnb dc {vdd/2-vcmi_v}
 rdnb rnb dnb 10meg
 vlnb dnb vgpb dc {vdd/2-vcmi_v}
-rbpb rpb bpb 100meg
-vbpb bpb xb.vctl dc 0.35
-rbnb rnb bnb 100meg
-vbnb bnb xb.vctl dc 0.35
+rbpb rpb bpb 10meg
+ebpb bpb xb.vctl vcm ionb 1
+rbnb rnb bnb 10meg
+ebnb bnb xb.vctl vcm ionb 1
 
 * ------------------------------------------------------------------ C: open loop, legs off
 vddc vddc 0 {vdd}
@@ -152,9 +153,9 @@ vlpc fpc vgnc dc {vdd/2-vcmi_v} ac 0.5
 rfnc onc fnc 1meg
 vlnc fnc vgpc dc {vdd/2-vcmi_v} ac 0.5 180
 rbpc opc bpc 1g
-vbpc bpc xc.vctl dc 0.35
+ebpc bpc xc.vctl vcm ionc 1
 rbnc onc bnc 1g
-vbnc bnc xc.vctl dc 0.35
+ebnc bnc xc.vctl vcm ionc 1
 
 * ------------------------------------------------------------------ D: as C, legs on
 vddd vddd 0 {vdd}
@@ -174,9 +175,9 @@ vlpd fpd vgnd dc {vdd/2-vcmi_v}
 rfnd ond fnd 1meg
 vlnd fnd vgpd dc {vdd/2-vcmi_v}
 rbpd opd bpd 1g
-vbpd bpd xd.vctl dc 0.35
+ebpd bpd xd.vctl vcm iond 1
 rbnd ond bnd 1g
-vbnd bnd xd.vctl dc 0.35
+ebnd bnd xd.vctl vcm iond 1
 
 * ------------------------------------------------------------------ E: slew current, legs on
 vdde vdde 0 {vdd}
@@ -197,9 +198,9 @@ rsipe sipe vipe 1k
 vsine sine 0 {vcmi_v-0.1}
 rsine sine vine 1k
 rbpe ope bpe 1g
-vbpe bpe xe.vctl dc 0.35
+ebpe bpe xe.vctl vcm ione 1
 rbne one bne 1g
-vbne bne xe.vctl dc 0.35
+ebne bne xe.vctl vcm ione 1
 
 * ------------------------------------------------------------------ G: slew current, legs off
 vddg vddg 0 {vdd}
@@ -220,9 +221,9 @@ rsipg sipg vipg 1k
 vsing sing 0 {vcmi_v-0.1}
 rsing sing ving 1k
 rbpg opg bpg 1g
-vbpg bpg xg.vctl dc 0.35
+ebpg bpg xg.vctl vcm iong 1
 rbng ong bng 1g
-vbng bng xg.vctl dc 0.35
+ebng bng xg.vctl vcm iong 1
 
 * ------------------------------------------------------------------ H: transconductance
 vddh vddh 0 {vdd}
@@ -243,9 +244,9 @@ rsiph siph viph 1k
 vsinh sinh 0 dc {vcmi_v} ac 0.5 180
 rsinh sinh vinh 1k
 rbph oph bph 1g
-vbph bph xh.vctl dc 0.35
+ebph bph xh.vctl vcm ionh 1
 rbnh onh bnh 1g
-vbnh bnh xh.vctl dc 0.35
+ebnh bnh xh.vctl vcm ionh 1
 
 .control
 set num_threads=1
@@ -263,34 +264,16 @@ let tvc_b = 0
 let gain_db = 0
 let gm_ms = 0
 let s = 0
-let sprev = 0
-let gprev = 0
+let slo = 0
+let glo = 0
+let shi = -1
+let ghi = 0
+let nb = 0
 let swing = -1
 let g1 = 0
 let bad = 0
-* ---- operating point; batteries for the CMFB steady state vctl - vbn = vocm - vcm
-op
-let vbat = v(vcm) - v(iona)
-alter vbpa dc = vbat
-alter vbna dc = vbat
-let vbat = v(vcm) - v(ionb)
-alter vbpb dc = vbat
-alter vbnb dc = vbat
-let vbat = v(vcm) - v(ionc)
-alter vbpc dc = vbat
-alter vbnc dc = vbat
-let vbat = v(vcm) - v(iond)
-alter vbpd dc = vbat
-alter vbnd dc = vbat
-let vbat = v(vcm) - v(ione)
-alter vbpe dc = vbat
-alter vbne dc = vbat
-let vbat = v(vcm) - v(iong)
-alter vbpg dc = vbat
-alter vbng dc = vbat
-let vbat = v(vcm) - v(ionh)
-alter vbph dc = vbat
-alter vbnh dc = vbat
+let opok = 0
+* ---- operating point
 op
 let vddv = v(hi)
 let vcmv = v(vcm)
@@ -307,14 +290,33 @@ let islew_off_ua = 1e6 * abs(i(vshg))
 let vocm_a_mv = 1e3 * ((v(opa) + v(ona)) / 2 - vcmv)
 let vocm_b_mv = 1e3 * ((v(opb) + v(onb)) / 2 - vcmv)
 let vicm_a = (v(vgpa) + v(vgna)) / 2
-echo "i_ota_ua = $&i_ota_ua"
-echo "i_off_ua = $&i_off_ua"
-echo "i_on_ua = $&i_on_ua"
-echo "islew_ua = $&islew_ua"
-echo "islew_off_ua = $&islew_off_ua"
-echo "vocm_err_int_mv = $&vocm_a_mv"
-echo "vocm_err_hold_mv = $&vocm_b_mv"
-echo "vicm_int_v = $&vicm_a"
+* operating-point check: a DC solution that fell back to a transient one (or a wrong state)
+* shows as an output or input common mode off its target; then no loop figure is printed
+let vocm_c_mv = 1e3 * ((v(opc) + v(onc)) / 2 - vcmv)
+let opok = 1
+if abs(vocm_a_mv) gt 30
+  let opok = 0
+end
+if abs(vocm_b_mv) gt 30
+  let opok = 0
+end
+if abs(vocm_c_mv) gt 30
+  let opok = 0
+end
+if abs(vicm_a - vcmiv) gt 0.03
+  let opok = 0
+end
+echo "op_ok = $&opok"
+if opok eq 1
+  echo "i_ota_ua = $&i_ota_ua"
+  echo "i_off_ua = $&i_off_ua"
+  echo "i_on_ua = $&i_on_ua"
+  echo "islew_ua = $&islew_ua"
+  echo "islew_off_ua = $&islew_off_ua"
+  echo "vocm_err_int_mv = $&vocm_a_mv"
+  echo "vocm_err_hold_mv = $&vocm_b_mv"
+  echo "vicm_int_v = $&vicm_a"
+end
 
 * ---- four AC runs: DM voltage, DM current, CM voltage, CM current injection
 alter vinjpa acmag = 1
@@ -413,19 +415,19 @@ let lt_hold = lt0[1]
 echo "loop_dc_db_int = $&lt_int"
 echo "loop_dc_db_hold = $&lt_hold"
 echo "loop_phase_1hz_int_deg = $&ph1hz_int"
-if ugf[0] gt 0
+if opok * ugf[0] gt 0
   let ugf_mhz = ugf[0] / 1e6
   let pm_deg = pm[0]
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
 end
-if ugf[1] gt 0
+if opok * ugf[1] gt 0
   let ugf_hold_mhz = ugf[1] / 1e6
   let pm_hold_deg = pm[1]
   echo "ugf_hold_mhz = $&ugf_hold_mhz"
   echo "pm_hold_deg = $&pm_hold_deg"
 end
-if ugf[2] gt 0
+if opok * ugf[2] gt 0
   if ugf[3] gt 0
     let ugf_cm_int_mhz = ugf[2] / 1e6
     let ugf_cm_hold_mhz = ugf[3] / 1e6
@@ -439,18 +441,22 @@ if ugf[2] gt 0
     echo "pm_cm_deg = $&pm_cm_deg"
   end
 end
-echo "gain_db = $&gain_db"
-echo "gm_ms = $&gm_ms"
+if opok eq 1
+  echo "gain_db = $&gain_db"
+  echo "gm_ms = $&gm_ms"
+end
 
-* ---- swing: step the output per side by s (vop = vcm + s, von = vcm - s) and find where
-* the incremental differential gain (at 1 Hz) falls to 60 dB; a failed step ends the sweep
-* and prints nothing
+* ---- swing: set the output per side to s (vop = vcm + s, von = vcm - s) and find where
+* the incremental differential gain (at 1 Hz) falls to 60 dB: steps of 50 mV to bracket the
+* crossing, then four bisections and a linear interpolation in dB. A step whose gain can't
+* be evaluated ends the search and prints nothing.
+let slo = 0
+let glo = gain_db
+let shi = -1
+let ghi = 0
 let s = 0
-let sprev = 0
-let gprev = gain_db
-let bad = 0
-while s lt 0.6
-  let s = s + 0.01
+while s lt 0.55
+  let s = s + 0.05
   let vlp = vcmv - vcmiv + s
   let vln = vcmv - vcmiv - s
   alter vlpc dc = vlp
@@ -464,18 +470,48 @@ while s lt 0.6
     let bad = 1
     let s = 1
   end
-  if swing lt 0
+  if bad eq 0
     if g1 lt 60
-      let swing = sprev + (s - sprev) * (gprev - 60) / (gprev - g1)
+      let shi = s
+      let ghi = g1
+      let s = 1
+    else
+      let slo = s
+      let glo = g1
     end
   end
-  let sprev = s
-  let gprev = g1
-  if swing gt 0
-    let s = 1
-  end
 end
-if bad eq 0
+if shi gt 0
+  let nb = 0
+  while nb lt 4
+    let s = (slo + shi) / 2
+    let vlp = vcmv - vcmiv + s
+    let vln = vcmv - vcmiv - s
+    alter vlpc dc = vlp
+    alter vlnc dc = vln
+    op
+    ac lin 3 1 3
+    let g1 = -999
+    let gs = db((v(opc) - v(onc)) / (v(vgpc) - v(vgnc)))
+    let g1 = gs[0]
+    if g1 eq -999
+      let bad = 1
+      let nb = 9
+    end
+    if bad eq 0
+      if g1 lt 60
+        let shi = s
+        let ghi = g1
+      else
+        let slo = s
+        let glo = g1
+      end
+    end
+    let nb = nb + 1
+  end
+  let swing = slo + (shi - slo) * (glo - 60) / (glo - ghi)
+end
+if bad + 1 - opok eq 0
   if swing gt 0
     echo "swing_v = $&swing"
   end

@@ -21,6 +21,11 @@ Vrps vrefp_s 0 {vdd/2+0.4}
 Rrp vrefp_s vrefp 20
 Vrns vrefn_s 0 {vdd/2-0.4}
 Rrn vrefn_s vrefn 20
+* the reference buffers' decoupling, 20 pF on each (without it ngspice stopped on
+* "timestep too small" at vcm, doc/notes/sim-vcm-decoupling.md)
+Cdcm vcm 0 20p
+Cdrp vrefp 0 20p
+Cdrn vrefn 0 20p
 Vinp inp_s 0 {vdd/2+0.1*fs_v}
 Vinn inn_s 0 {vdd/2-0.1*fs_v}
 Rinp inp_s inp 100
@@ -41,7 +46,10 @@ XSEQ clk en bias_ok bias_en int_rst valid vdd vss munsdm_seq_gates
 XDUT inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst bias_ok dout vdd vss munsdm_analog
 XLD1 dout_h dout vddb vss sg13g2_inv_1
 XLD2 valid_h valid vddb vss sg13g2_inv_1
-.tran 5n 30u
+* reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
+* doubles its run time (doc/notes/sim-xspice-breakpoints.md)
+.option reltol=1e-3
+.tran 10n 30u
 .control
 set num_threads=1
 save i(vdd) v(clk) v(en)

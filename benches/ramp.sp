@@ -20,6 +20,11 @@ Vrps vrefp_s 0 {vdd/2+0.4}
 Rrp vrefp_s vrefp 20
 Vrns vrefn_s 0 {vdd/2-0.4}
 Rrn vrefn_s vrefn 20
+* the reference buffers' decoupling, 20 pF on each (without it ngspice stopped on
+* "timestep too small" at vcm, doc/notes/sim-vcm-decoupling.md)
+Cdcm vcm 0 20p
+Cdrp vrefp 0 20p
+Cdrn vrefn 0 20p
 * input: differential ramp around vcm through 100 Ohm per side (a driver's output)
 Vinp inp_s 0 pwl(0 {vdd/2-0.25*fs_v} {t_ramp} {vdd/2-0.25*fs_v} {t_end} {vdd/2+0.25*fs_v} 200u {vdd/2+0.25*fs_v})
 Vinn inn_s 0 pwl(0 {vdd/2+0.25*fs_v} {t_ramp} {vdd/2+0.25*fs_v} {t_end} {vdd/2-0.25*fs_v} 200u {vdd/2-0.25*fs_v})
@@ -41,7 +46,10 @@ XDUT inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst bias_ok
 * dout and valid each load a kit inverter (the host's input)
 XLD1 dout_h dout vdd vss sg13g2_inv_1
 XLD2 valid_h valid vdd vss sg13g2_inv_1
-.tran 2n 163u
+* reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
+* doubles its run time (doc/notes/sim-xspice-breakpoints.md)
+.option reltol=1e-3
+.tran 10n 163u
 .control
 set num_threads=1
 set wr_singlescale

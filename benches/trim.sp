@@ -19,6 +19,11 @@ Vrps vrefp_s 0 {vdd/2+0.4}
 Rrp vrefp_s vrefp 20
 Vrns vrefn_s 0 {vdd/2-0.4}
 Rrn vrefn_s vrefn 20
+* the reference buffers' decoupling, 20 pF on each (without it ngspice stopped on
+* "timestep too small" at vcm, doc/notes/sim-vcm-decoupling.md)
+Cdcm vcm 0 20p
+Cdrp vrefp 0 20p
+Cdrn vrefn 0 20p
 Vcmis vcmi_s 0 0.3
 Rcmi vcmi_s vcmi 1k
 Ccmi vcmi vss 4p

@@ -10,10 +10,10 @@
 *                 mean over the last two clocks, the worse wake
 *   r_rst_fs      |r| at the second valid, in FS units of the resonator state (r / (k1 x 0.8 V)),
 *                 after a wake with charge left from the run before (integrator reset check)
-* The settled currents are also compared with their design values (ion_ota 5 uA, iop_ota 5 uA,
-* ion_q 2 uA, doc/interfaces.md) and with an operating point of the same corner solved with
-* the reference's running state forced: outside +-25 % of either, bias_err_pct and valid_us
-* print as 999 (a reference that never starts cannot pass).
+* The settled currents are also compared with their design values, 5 uA, 5 uA and 2 uA
+* (doc/interfaces.md): outside +-25 %, bias_err_pct and valid_us print as 999 (a reference that
+* never starts cannot pass). The operating point with the reference's running state forced is
+* the startup bench's (one deck cannot run it here: d_cosim loses its ports in a second analysis).
 * The bias currents are read by 0 V sources in the bench between bias and core.
 .include $ROOT/cells/resonator.spice
 .include $ROOT/cells/munsdm.spice
@@ -27,6 +27,11 @@ Vrps vrefp_s 0 pwl(0 0 1u {vdd/2+0.4})
 Rrp vrefp_s vrefp 20
 Vrns vrefn_s 0 pwl(0 0 1u {vdd/2-0.4})
 Rrn vrefn_s vrefn 20
+* the reference buffers' decoupling, 20 pF on each (without it ngspice stopped on
+* "timestep too small" at vcm, doc/notes/sim-vcm-decoupling.md)
+Cdcm vcm 0 20p
+Cdrp vrefp 0 20p
+Cdrn vrefn 0 20p
 Vinp inp_s 0 pwl(0 0 1u {vdd/2+0.225*fs_v})
 Vinn inn_s 0 pwl(0 0 1u {vdd/2-0.225*fs_v})
 Rinp inp_s inp 100
@@ -48,7 +53,10 @@ XCORE inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst dout
 + ion_ota iop_ota ion_q vcmi vdd vss munsdm_core
 XLD1 dout_h dout vdd vss sg13g2_inv_1
 XLD2 valid_h valid vdd vss sg13g2_inv_1
-.tran 2n 24u uic
+* reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
+* doubles its run time (doc/notes/sim-xspice-breakpoints.md)
+.option reltol=1e-3
+.tran 10n 24.5u 0 10n uic
 .control
 set num_threads=1
 save v(valid) v(en) v(xcore.rp) v(xcore.rn) i(van) i(vap) i(vaq)
@@ -68,17 +76,17 @@ meas tran tv2 when v(valid)=0.5 rise=2
 let valid_us = max(tv1 - 1.5u, tv2 - 13u)*1e6
 let tv1e = tv1 + 390.625n
 let tv2e = tv2 + 390.625n
-meas tran ian_1 find ian at=tv1
-meas tran iap_1 find iap at=tv1
-meas tran iaq_1 find iaq at=tv1
-meas tran ian_2 find ian at=tv2
-meas tran iap_2 find iap at=tv2
-meas tran iaq_2 find iaq at=tv2
-meas tran cm_1 avg cm from=tv1 to=tv1e
-meas tran cm_2 avg cm from=tv2 to=tv2e
-meas tran r_2 find rd at=tv2
-let e1 = max(abs(ian_1/ian_s - 1), abs(iap_1/iap_s - 1), abs(iaq_1/iaq_s - 1))
-let e2 = max(abs(ian_2/ian_s - 1), abs(iap_2/iap_s - 1), abs(iaq_2/iaq_s - 1))
+meas tran ian_1 find ian at=$&tv1
+meas tran iap_1 find iap at=$&tv1
+meas tran iaq_1 find iaq at=$&tv1
+meas tran ian_2 find ian at=$&tv2
+meas tran iap_2 find iap at=$&tv2
+meas tran iaq_2 find iaq at=$&tv2
+meas tran cm_1 avg cm from=$&tv1 to=$&tv1e
+meas tran cm_2 avg cm from=$&tv2 to=$&tv2e
+meas tran r_2 find rd at=$&tv2
+let e1 = max(abs(ian_1/ian_s - 1), max(abs(iap_1/iap_s - 1), abs(iaq_1/iaq_s - 1)))
+let e2 = max(abs(ian_2/ian_s - 1), max(abs(iap_2/iap_s - 1), abs(iaq_2/iaq_s - 1)))
 let bias_err_pct = 100*max(e1, e2)
 let cm_err_mv = 1000*max(abs(cm_1 - cm_s), abs(cm_2 - cm_s))
 let r_rst_fs = abs(r_2)/(0.24*0.8)
@@ -86,7 +94,7 @@ let r_rst_fs = abs(r_2)/(0.24*0.8)
 let dn = abs(ian_s/5u - 1)
 let dp = abs(iap_s/5u - 1)
 let dq = abs(iaq_s/2u - 1)
-let dmax = max(dn, dp, dq)
+let dmax = max(dn, max(dp, dq))
 let ian_ua = ian_s*1e6
 let iap_ua = iap_s*1e6
 let iaq_ua = iaq_s*1e6

@@ -4,9 +4,10 @@
 *        = (2 - eps) r[n] - r[n-1] + k1 u[n],  i.e. a = -2 + eps, b = 1.
 * CI = Ch2a = Ch2b = 8.3 pF (b = Ch2/CI = 1: same drawn size), Cs = 2 pF (k1 = Cs/CI = 0.24:
 * the resonator's peak of 3.2 FS units at -6 dBFS stays within +-0.32 V per side).
-* Ch1 = CI + 10 fF (1.2e-3 of CI), so that eps = 1 - Ch1_eff/CI = -1.2e-3 at trim code 0 before
-* the trim path subtracts: each code subtracts about 2.1 fF (dA = 2.5e-4) and code 8 sits near
-* eps = 8e-4 (architecture, eps budget). The trim bench measures a at each code.
+* Ch1 = CI + 15.6 fF: each trim code subtracts about 2.1 fF (dA = 2.5e-4), and code 8 sits at
+* eps = 8e-4 (architecture, eps budget). With Ch1 = CI + 10 fF the trim bench gave eps = 1.47e-3
+* at code 8 (tt, schematic, with the first-cut OTA: finite gain and ph2 settling add about
+* 1.3e-3 to the capacitors' own -1.2e-3 + 8 x 2.5e-4); 5.6 fF more moves it by -6.7e-4.
 * Trim path (series divider): Ct samples the opposite side's r (crossed, so it subtracts) onto
 * node tx; the bank units Cu (1, 2, 4, 8 of them for trim bits 0..3) join tx to either the
 * Ch1 right plate (selected, bit high) or vcmi (bit low), so the bank's total on tx never
@@ -27,9 +28,9 @@ XCSN csr_n csl_n cap_cmim w=36.46u l=36.46u
 * CI, 8.3 pF: 74.36 um square (8294 + 12 fF)
 XCIP vgp rp cap_cmim w=74.36u l=74.36u
 XCIN vgn rn cap_cmim w=74.36u l=74.36u
-* Ch1 = CI + 10 fF: 0.09 um longer
-XC1P c1r_p c1l_p cap_cmim w=74.36u l=74.45u
-XC1N c1r_n c1l_n cap_cmim w=74.36u l=74.45u
+* Ch1 = CI + 15.6 fF: 0.14 um longer (111.6 fF per um of l)
+XC1P c1r_p c1l_p cap_cmim w=74.36u l=74.50u
+XC1N c1r_n c1l_n cap_cmim w=74.36u l=74.50u
 * Ch2a, Ch2b = CI (b = 1): drawn identical to CI
 XC2AP c2ar_p c2al_p cap_cmim w=74.36u l=74.36u
 XC2AN c2ar_n c2al_n cap_cmim w=74.36u l=74.36u

@@ -41,12 +41,12 @@ Every phase has its complement, named with `_b` (ph1 and ph1_b). High closes an 
 | ph1d, ph2d | as ph1, ph2, but falling 2 to 4 ns later (the signal side opens last) |
 | ph1x, ph1dx, ph2x, ph2dx | the same phases, on the cycles of ping-pong half X only |
 | ph1y, ph1dy, ph2y, ph2dy | the same phases, on the cycles of ping-pong half Y only |
-| latch | quantizer regenerates: from ph1's fall until just before the next ph1 rises |
+| latch | quantizer regenerates: from ph1's fall until clk rises (no complement) |
 | leg, leg_b | OTA output legs on: the first ~120 ns of ph1 and the first ~40 ns of ph2 |
 
 Half X samples in a ph1x and delivers in the ph2x of the next cycle (ph2x is the ph2 of the
 cycle after ph1x); half Y likewise, one cycle later. ph1x and ph1y alternate, so do ph2x and
-ph2y. Non-overlap: ph2 rises at least 3 ns after ph1d falls, and ph1 at least 3 ns after ph2d
+ph2y; a cycle with ph1x has ph2y, and the first cycle after en rises is a Y cycle. Non-overlap: ph2 rises at least 3 ns after ph1d falls, and ph1 at least 3 ns after ph2d
 falls, at the fast corner. With `en` low, every phase, latch and leg are low (their
 complements high).
 
@@ -55,8 +55,8 @@ complements high).
 | net | from | to | what |
 |---|---|---|---|
 | inp, inn | top | resswitch, summer | the input (bootstrapped switches onto Cs and Cx) |
-| vgp, vgn | resswitch | ota vip, vin | the OTA's virtual ground |
-| rp, rn | ota vop, von | resswitch, summer | the resonator state r |
+| vgp, vgn | resswitch | ota vin, vip | the OTA's virtual ground (vop - von = A (vip - vin): vgp on vin, vgn on vip) |
+| rp, rn | ota vop, von (and its CMFB sense pins vsp, vsn) | resswitch, summer | the resonator state r |
 | sp, sn | summer | quantizer | the quantizer input v = x + c r[n] + d r[n-1] |
 | dp, dp_b, dn, dn_b | quantizer | resswitch | DAC select: dp = ph2d and y, dn = ph2d and not y |
 | dout | quantizer | top | y, changes after the decision, stable at the next rising clk |
