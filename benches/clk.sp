@@ -1,12 +1,11 @@
 clk: clkgen alone, loaded, from a bench clock through kit gates
-* The supply ramps from 0 in 20 ns (uic): the kit latches' operating point does not converge
-* at ss -40 C; en is low until 100 ns, so every state is defined before the clock matters.
+* The supply ramps from 0 in 20 ns (uic) with en low until 100 ns, so the block powers up
+* disabled (every phase must stay low) and every state is defined before the clock matters.
 * clk: a bench pulse (1 ns edges) gated by `run` in a kit nand2 and restored by a kit inverter,
 * so the clock reaches clkgen through a real gate; run falls at 3.8 us and stops the clock low.
 * en: through a kit inverter pair; low until 100 ns, high until 3.8 us, then low.
-* Loads (cap_cmim stand-ins for switch gates and wiring): 1 pF on ph1, ph2, ph1d, ph2d and
-* their complements; 0.5 pF on every gated X/Y phase and complement; 50 fF on latch; 0.2 pF on
-* leg and leg_b.
+* Loads: cap_cmim stand-ins for the switch gates and wiring of the blocks that take each phase
+* (the integrator's estimates of the real switch gates).
 * Figures (thresholds at vdd/2 unless said):
 *   gap_ns     smallest time with every phase of both families off, over 6 cycles; a family
 *              is on while any of its phases is high or any of its complements is low; any
@@ -37,33 +36,37 @@ XGE2 en enn vdd 0 sg13g2_inv_1
 XG clk en ph1 ph1_b ph2 ph2_b ph1d ph1d_b ph2d ph2d_b ph1x ph1x_b ph1dx ph1dx_b ph2x ph2x_b
 + ph2dx ph2dx_b ph1y ph1y_b ph1dy ph1dy_b ph2y ph2y_b ph2dy ph2dy_b latch leg leg_b vddc 0 clkgen
 
-* 1 pF loads: 26 x 26 um cap_cmim (~1.0 pF)
-XC1 ph1 0 cap_cmim w=26u l=26u
-XC2 ph1_b 0 cap_cmim w=26u l=26u
-XC3 ph2 0 cap_cmim w=26u l=26u
-XC4 ph2_b 0 cap_cmim w=26u l=26u
-XC5 ph1d 0 cap_cmim w=26u l=26u
-XC6 ph1d_b 0 cap_cmim w=26u l=26u
-XC7 ph2d 0 cap_cmim w=26u l=26u
-XC8 ph2d_b 0 cap_cmim w=26u l=26u
-* 0.5 pF loads: 18.3 x 18.3 um cap_cmim
-XC9 ph1x 0 cap_cmim w=18.3u l=18.3u
-XC10 ph1x_b 0 cap_cmim w=18.3u l=18.3u
-XC11 ph1dx 0 cap_cmim w=18.3u l=18.3u
-XC12 ph1dx_b 0 cap_cmim w=18.3u l=18.3u
-XC13 ph2x 0 cap_cmim w=18.3u l=18.3u
-XC14 ph2x_b 0 cap_cmim w=18.3u l=18.3u
-XC15 ph2dx 0 cap_cmim w=18.3u l=18.3u
-XC16 ph2dx_b 0 cap_cmim w=18.3u l=18.3u
-XC17 ph1y 0 cap_cmim w=18.3u l=18.3u
-XC18 ph1y_b 0 cap_cmim w=18.3u l=18.3u
-XC19 ph1dy 0 cap_cmim w=18.3u l=18.3u
-XC20 ph1dy_b 0 cap_cmim w=18.3u l=18.3u
-XC21 ph2y 0 cap_cmim w=18.3u l=18.3u
-XC22 ph2y_b 0 cap_cmim w=18.3u l=18.3u
-XC23 ph2dy 0 cap_cmim w=18.3u l=18.3u
-XC24 ph2dy_b 0 cap_cmim w=18.3u l=18.3u
-* latch 50 fF, leg and leg_b 0.2 pF
+* Loads: cap_cmim stand-ins for the switch gates and wiring of the blocks that take each phase
+* (the integrator's estimates; sizes include the model's edge term):
+*   ph1d, ph1d_b, ph2d, ph2d_b  0.4 pF   16.3 x 16.3 um
+*   ph2, ph2_b                  0.25 pF  12.9 x 12.9 um (OTA 0.1 pF, summer 0.15 pF)
+*   ph1, ph1_b                  0.1 pF    8.2 x 8.2 um
+*   the gated X/Y phases and complements  0.25 pF  12.9 x 12.9 um
+*   latch 50 fF, leg and leg_b 0.2 pF
+XC1 ph1 0 cap_cmim w=8.2u l=8.2u
+XC2 ph1_b 0 cap_cmim w=8.2u l=8.2u
+XC3 ph2 0 cap_cmim w=12.9u l=12.9u
+XC4 ph2_b 0 cap_cmim w=12.9u l=12.9u
+XC5 ph1d 0 cap_cmim w=16.3u l=16.3u
+XC6 ph1d_b 0 cap_cmim w=16.3u l=16.3u
+XC7 ph2d 0 cap_cmim w=16.3u l=16.3u
+XC8 ph2d_b 0 cap_cmim w=16.3u l=16.3u
+XC9 ph1x 0 cap_cmim w=12.9u l=12.9u
+XC10 ph1x_b 0 cap_cmim w=12.9u l=12.9u
+XC11 ph1dx 0 cap_cmim w=12.9u l=12.9u
+XC12 ph1dx_b 0 cap_cmim w=12.9u l=12.9u
+XC13 ph2x 0 cap_cmim w=12.9u l=12.9u
+XC14 ph2x_b 0 cap_cmim w=12.9u l=12.9u
+XC15 ph2dx 0 cap_cmim w=12.9u l=12.9u
+XC16 ph2dx_b 0 cap_cmim w=12.9u l=12.9u
+XC17 ph1y 0 cap_cmim w=12.9u l=12.9u
+XC18 ph1y_b 0 cap_cmim w=12.9u l=12.9u
+XC19 ph1dy 0 cap_cmim w=12.9u l=12.9u
+XC20 ph1dy_b 0 cap_cmim w=12.9u l=12.9u
+XC21 ph2y 0 cap_cmim w=12.9u l=12.9u
+XC22 ph2y_b 0 cap_cmim w=12.9u l=12.9u
+XC23 ph2dy 0 cap_cmim w=12.9u l=12.9u
+XC24 ph2dy_b 0 cap_cmim w=12.9u l=12.9u
 XC25 latch 0 cap_cmim w=5.8u l=5.8u
 XC26 leg 0 cap_cmim w=11.5u l=11.5u
 XC27 leg_b 0 cap_cmim w=11.5u l=11.5u
@@ -252,5 +255,17 @@ if io gt -1
   let iona = io * 1e9
   echo "i_off_na = $&iona"
 end
+* ---- log only (not a figure): the off state with en low, at power-up and after the stop ----
+* phases from the supply ramp on, complements once the supply is up
+let wph = (time lt 100n) + (time gt 4.8u)
+let wcp = ((time gt 25n) * (time lt 100n)) + (time gt 4.8u)
+let nbad = 0
+foreach nd ph1 ph2 ph1d ph2d ph1x ph1dx ph2x ph2dx ph1y ph1dy ph2y ph2dy latch leg
+  let nbad = nbad + (vecmax((v($nd) gt 0.1 * vd) * wph) gt 0.5)
+end
+foreach nd ph1_b ph2_b ph1d_b ph2d_b ph1x_b ph1dx_b ph2x_b ph2dx_b ph1y_b ph1dy_b ph2y_b ph2dy_b leg_b
+  let nbad = nbad + (vecmax((v($nd) lt 0.9 * vd) * wcp) gt 0.5)
+end
+echo "outputs out of their off state while en is low: $&nbad (0 expected)"
 .endc
 .end

@@ -47,8 +47,11 @@ XDUT inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst bias_ok
 XLD1 dout_h dout vddb vss sg13g2_inv_1
 XLD2 valid_h valid vddb vss sg13g2_inv_1
 * reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
-* doubles its run time (doc/notes/sim-xspice-breakpoints.md)
-.option reltol=1e-3
+* doubles its run time (doc/notes/sim-xspice-breakpoints.md). rshunt and gmin of 1e-10 S: without
+* them the deck stopped on "timestep too small" at the OTA legs' edges
+* (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
+* only add to the power-down current.
+.option reltol=1e-3 rshunt=1e10 gmin=1e-10
 .tran 10n 30u
 .control
 set num_threads=1
@@ -56,6 +59,10 @@ save i(vdd) v(clk) v(en)
 run
 meas tran i1 avg i(vdd) from=25u to=30u
 meas tran c1 find v(clk) at=20u
+* the first run's measures leave with its plot: carry them in variables
+let ih = -i1*1e6
+set ihv = "$&ih"
+set c1v = "$&c1"
 alterparam toff=5.35u
 alterparam tstop=5.40u
 alterparam hold=0
@@ -63,7 +70,8 @@ reset
 run
 meas tran i2 avg i(vdd) from=25u to=30u
 meas tran c2 find v(clk) at=20u
-let i_high_ua = -i1*1e6
+let i_high_ua = $ihv
+let c1 = $c1v
 let i_low_ua = -i2*1e6
 let i_ua = max(i_high_ua, i_low_ua)
 echo "i_high_ua = $&i_high_ua"

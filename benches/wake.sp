@@ -54,8 +54,11 @@ XCORE inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst dout
 XLD1 dout_h dout vdd vss sg13g2_inv_1
 XLD2 valid_h valid vdd vss sg13g2_inv_1
 * reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
-* doubles its run time (doc/notes/sim-xspice-breakpoints.md)
-.option reltol=1e-3
+* doubles its run time (doc/notes/sim-xspice-breakpoints.md). rshunt and gmin of 1e-10 S: without
+* them the deck stopped on "timestep too small" at the OTA legs' edges
+* (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
+* only add to the power-down current.
+.option reltol=1e-3 rshunt=1e10 gmin=1e-10
 .tran 10n 24.5u 0 10n uic
 .control
 set num_threads=1

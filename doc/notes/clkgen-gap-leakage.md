@@ -1,5 +1,8 @@
 # clkgen: gap and off current at the fast corner (first cut)
 
+(This note is about the first, kit-cell clkgen, which has been replaced by a 103-transistor
+design; see clkgen-redesign.md.)
+
 Seen: clk bench, plain ngspice, fast corner (ff 1.32 V 85 C): gap_ns = 1.86 (limit 3) and
 i_off_na = 308 (limit 300) with kit inv_4 / inv_2 as the phase drivers and the feedback taken
 straight from a NOR3 of the delayed phases.
