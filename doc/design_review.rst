@@ -116,7 +116,7 @@ pass falsely; C minor), the fix or the reason for none, and the test or run that
        input-referred offset near 12 mV, against 8 mV: about 5 % of dies fail.
      - A
      - Alternative dropped: the chopper is required (the first-cut OTA's own estimate,
-       0.62 mV at the OTA, is 5.8 mV at the input, 17 mV at 3 sigma).
+       0.64 mV at the OTA, is 6.0 mV at the input, 18 mV at 3 sigma).
      - ramp_mismatch; the chopper is listed.
    * - S5
      - The power-down figure could leave out the sequencer, which d_cosim simulates without

@@ -1,0 +1,75 @@
+# munsdm datasheet (first cut, schematic)
+
+Second-order single-bit switched-capacitor delta-sigma modulator for a microcontroller's voice
+input, IHP SG13G2, sg13_lv devices. Every figure below comes from the schematic (hand-written
+SPICE with estimated junction areas and wire loads, no layout), from the sign-off run named in
+the README's results table unless a row says otherwise. Nothing here is from a model or an
+extracted layout: neither exists yet.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V (one supply) |
+| temperature | -40 to 85 C |
+| clock | 2.56 MHz, 50 % duty (T = 390.625 ns) |
+| signal band, OSR | 20 kHz, 64 |
+| full scale | 0.8 V peak differential, common mode vcm = vdd/2 |
+| references | vcm, vrefp = vcm + 0.4 V, vrefn = vcm - 0.4 V, from the host (decoupled) |
+| trim | 4 bits on pins, code 8 mid-range; untrimmed use: code 8 |
+
+## Pins
+
+| pin | dir | what |
+|---|---|---|
+| inp, inn | in | differential input, sampled by bootstrapped switches onto 2 pF (Cs) and 70 fF (Cx) per side |
+| vrefp, vrefn, vcm | in | references; each sees switched capacitance (Cs = 2 pF per side on the DAC) |
+| clk | in | 2.56 MHz |
+| en | in | high: run; low: power down at once, no clock edge needed |
+| trim3..trim0 | in | a-trim code |
+| dout | out | the bit, changes after the decision in ph1's gap, stable at the next rising clk |
+| valid | out | high once the bias has settled and the integrator reset is released |
+| vdd, vss | supply | |
+
+## Loop
+
+v = x + 2 r[n] - r[n-1] into the quantizer, r = z^-1/(1 + a z^-1 + z^-2) of u = x - y with
+a = -2 + eps: STF = 1, NTF = (1 + a z^-1 + z^-2)/(1 + eps z^-1). The resonator's state r
+(OTA outputs) is r_volts = 0.24 x 0.8 V x r in FS units.
+
+## Main figures
+
+See the README's results table (the sign-off's own table, every figure with its corner and
+netlist). Figures printed by the benches without a row, from the same run:
+
+| bench figure (no row) | tt | slow | fast |
+|---|---|---|---|
+| OTA output swing per side where incremental gain falls to 60 dB, V (`ota.swing_v`) | 0.417 | 0.372 | 0.456 |
+| OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 39.4 / 4.6 | 37.9 / 4.4 | 40.5 / 4.9 |
+| OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.38 | 6.04 | 5.05 |
+| OTA input gm, mS (`ota.gm_ms`; plan: >= 0.8) | 0.83 | 1.01 | 0.71 |
+| OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 122.6 | 116.9 | 126.7 |
+| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4) | 7.9e-4 | 3.6e-3 | 9.9e-4 |
+| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 2.55e-4 | 1.78e-4 | 2.82e-4 |
+| bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 5.00, 4.98, 2.00 |
+| bias own current, uA (`startup.i_bias_ua`) | 8.19 | 8.01 | 8.33 |
+| bias off current, nA (`startup.i_off_na`) | 9.2 | 0.26 | 44.3 |
+| vcmi, V (`startup.vcmi_v`) | 0.299 | 0.297 | 0.299 |
+
+Not measured by the sign-off run: the ramp's err_pct and power (every ramp transient stopped on
+"timestep too small", see `signoff/pending`) and the power-down current (its deck stopped too).
+From scratch runs, plain ngspice at tt on the schematic, not a sign-off: the loop with a DC input
+of 0.25 FS gave a bitstream mean of 0.25 after valid, and the supply power of the running loop
+was 175 to 190 uW.
+
+## Area
+
+No layout yet. The capacitors (cap_cmim, 1.5 fF/um^2) of the schematic add up to 58,600 um^2
+(resonator 47,400; OTA decoupling and CMFB 4,300; bias 4,200; summer 1,600; clkgen 800; trim and
+bootstrap 300), so the macro is expected near 0.08 to 0.1 mm^2 once drawn.
+
+## Plots
+
+None yet: the main curve, the ramp bench's sinc3 of dout against the same filter on the input
+(tools/plot_ramp.py draws it from a ramp run's record), waits for a ramp transient that runs
+through.
