@@ -14,3 +14,10 @@ Causes, each measured on the same 4 us run:
 Not a fix: a sine clock squared by kit inverters (no PULSE breakpoints) stopped with
 'timestep too small' at the node vcm in two runs out of three; the bench clock stays a PULSE
 source through 200 Ohm.
+
+Cause of the XSPICE penalty, found later: ngspice logs "Reducing trtol to 1 for xspice 'A'
+devices": with any XSPICE instance it cuts the truncation-error factor from 7 to 1. The option
+`xtrtol = 7` restores it ("Override trtol to 7"): about 4.5 us of the ramp deck per minute
+instead of 2.6 (plain ngspice, tt). The committed loop decks do not set it yet: a trial of the
+ramp with it (and rshunt = gmin = 1e-9 S) still stopped on "timestep too small" at every corner,
+and it made the wake deck stop too (doc/notes/sim-timestep-too-small.md).
