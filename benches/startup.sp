@@ -1,12 +1,17 @@
-startup: bias reference start-up from a supply ramp, settled currents against a live-state operating point
+startup: bias reference start-up from a supply ramp, settled currents against a live-state operating point, vcmi under the switched plates
 * The bias cell alone, loaded by stand-ins of its consumers:
 *   ion_ota -> diode-connected NMOS (the OTA's current input), ion_q -> diode-connected NMOS
-*   (the quantizer's), iop_ota <- diode-connected PMOS (the OTA's), vcmi -> 38 pF of kit
-*   cap_cmim (both sides' resonator plates, as in ph1) and 0.2 pF of wiring.
+*   (the quantizer's), iop_ota <- diode-connected PMOS (the OTA's), vcmi -> 0.2 pF of wiring
+*   and the resonator's switched plates: 38 pF of kit cap_cmim (Cs, Ch1, one Ch2 and the trim
+*   node, both sides) that kit transmission gates put on vcmi in ph1 and on a 0.35 V node (the
+*   OTA's virtual ground, its common mode 50 mV off vcmi) in ph2, as in the modulator.
 * 1. op with the live state forced by .nodeset: the design value of each delivered current.
 * 2. tran from zero (uic): vdd ramps 0 -> vdd in 1 us; en comes from a kit inverter whose input
-*    sits at vss (so en follows the supply); at 9 us the inverter's input is driven high through
-*    1 kOhm, en falls, and the supply current with en low is read from 12 to 14 us.
+*    sits at vss (so en follows the supply). The start-up window (to 8.9 us) has the plates
+*    parked off vcmi. From 9 us the load switches for 16 clocks (2.56 MHz, bench pulses gated
+*    by kit gates). At 16 us the inverter's input is driven high through 1 kOhm, en falls, and
+*    the supply current with en low is read from 19 to 21 us (both switches open, as clkgen
+*    leaves them with en low).
 * Figures:
 *   settle_us   from vdd at its final value (1 us) until every delivered current stays within
 *               1 % of its settled value (mean over 8.5..8.9 us); 999 if any settled current is
@@ -14,14 +19,17 @@ startup: bias reference start-up from a supply ramp, settled currents against a 
 *   i_ota_n_ua, i_ota_p_ua, i_q_ua   settled delivered currents
 *   vcmi_v, bias_ok_v                at 8.9 us
 *   i_bias_ua   the cell's own current: its vdd current less the currents it sources
-*   i_off_na    the cell's vdd current with en low (transient, 12..14 us)
+*   i_off_na    the cell's vdd current with en low (transient, 19..21 us)
+*   vcmi_err_mv largest |vcmi - vcmi settled| 50 ns after each switching event (ph1's rise, the
+*               plates join vcmi; ph2's rise, they leave) over the last 4 clocks; vcmi settled
+*               is vcmi at 8.9 us, before the load switches
 
 Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 * the cell's supply pin through an ammeter
 Vib vdd vddb 0
 
-* en from a kit inverter: input at vss through 1 kOhm until 9 us, then high with 1 ns edges
-Venc enc 0 dc 0 pwl(0 0 9u 0 9.001u {vdd})
+* en from a kit inverter: input at vss through 1 kOhm until 16 us, then high with 1 ns edges
+Venc enc 0 dc 0 pwl(0 0 16u 0 16.001u {vdd})
 Renc enc enin 1k
 XIEN en enin vdd 0 sg13g2_inv_1
 
@@ -34,10 +42,34 @@ Viop p1 iop_ota 0
 XLP1 p1 p1 vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vionq ion_q n2 0
 XLN2 n2 n2 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* vcmi: both sides' resonator plates (2 x 19 pF) and wiring
-XCL1 vcmi 0 cap_cmim w=112u l=112u
-XCL2 vcmi 0 cap_cmim w=112u l=112u
+* vcmi wiring (estimated)
 Cwv vcmi 0 0.2p
+* switched load: both sides' resonator plates (2 x 18.8 pF of cap_cmim) on node pl
+XCL1 pl 0 cap_cmim w=112u l=112u
+XCL2 pl 0 cap_cmim w=112u l=112u
+* the virtual ground stand-in: 0.35 V through 200 Ohm (charges 38 pF within ph2 by 5 tau)
+Vvg vgs 0 dc 0.35
+Rvg vgs vg 200
+* phases: ph2 from 9 us, ph1 half a clock later; 185 ns wide with 1 ns edges, about 4 ns gaps;
+* run gates both off before 9 us and after 16 clocks (falls in the gap after the 16th ph1).
+* Vph2 and Vrun have dc = vdd so that the op (step 1) sees ph2 closed and the plates defined at
+* 0.35 V (with both gates open the floating plates stopped the op at the slow corner).
+Vph1 ph1s 0 dc 0 pulse(0 {vdd} 9.1953125u 1n 1n 185n 390.625n)
+Vph2 ph2s 0 dc {vdd} pulse(0 {vdd} 9u 1n 1n 185n 390.625n)
+Vrun runs 0 dc {vdd} pwl(0 0 8.95u 0 8.951u {vdd} 15.246u {vdd} 15.247u 0)
+Rph1 ph1s ph1i 1k
+Rph2 ph2s ph2i 1k
+Rrun runs runi 1k
+XG1 ph1b ph1i runi vdd 0 sg13g2_nand2_1
+XG1I ph1 ph1b vdd 0 sg13g2_inv_1
+XG2 ph2b ph2i runi vdd 0 sg13g2_nand2_1
+XG2I ph2 ph2b vdd 0 sg13g2_inv_1
+* transmission gates, 10 um / 0.13 um each device: ~0.1 kOhm at 0.3 V, so the plates share their
+* charge with vcmi within a few ns (harsher than the modulator's switches)
+XT1N vcmi ph1 pl 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XT1P vcmi ph1b pl vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XT2N vg ph2 pl 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XT2P vg ph2b pl vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * bias_ok into a kit gate
 XOK okb bias_ok vdd 0 sg13g2_inv_1
 
@@ -57,7 +89,7 @@ set dnv = "$&dn"
 set dpv = "$&dp"
 set dqv = "$&dq"
 * ---- 2. start-up from zero ----
-tran 2n 14u 0 10n uic
+tran 2n 21u 0 5n uic
 let fn = -1
 let fp = -1
 let fq = -1
@@ -71,7 +103,7 @@ meas tran fq avg i(vionq) from=8.5u to=8.9u
 meas tran vc find v(vcmi) at=8.9u
 meas tran vok find v(bias_ok) at=8.9u
 meas tran ib avg i(vib) from=8.5u to=8.9u
-meas tran ioff avg i(vib) from=12u to=14u
+meas tran ioff avg i(vib) from=19u to=21u
 * settling: last time before 8.9 us at which any delivered current is outside +-1 %
 let ok = (fn gt 0) * (fp gt 0) * (fq gt 0)
 if ok
@@ -118,6 +150,47 @@ end
 if ioff gt -1
   let ioffn = ioff * 1e9
   echo "i_off_na = $&ioffn"
+end
+* ---- switched load: vcmi 50 ns after each ph1 and ph2 rise of clocks 12..15 ----
+if vc gt 0.1
+  let emax = -1
+  let nok = 0
+  let k = 12
+  while k le 15
+    let t1 = 9.1953125e-6 + k * 390.625e-9 + 51e-9
+    let t2 = 9e-6 + k * 390.625e-9 + 51e-9
+    let va = -1
+    let vb = -1
+    meas tran va find v(vcmi) at=$&t1
+    meas tran vb find v(vcmi) at=$&t2
+    if va gt -1
+      let ea = abs(va - vc)
+      let nok = nok + 1
+      if ea gt emax
+        let emax = ea
+      end
+    end
+    if vb gt -1
+      let eb = abs(vb - vc)
+      let nok = nok + 1
+      if eb gt emax
+        let emax = eb
+      end
+    end
+    let k = k + 1
+  end
+  let isw = -1
+  meas tran isw avg i(vib) from=13.9375u to=15.50u
+  if nok eq 8
+    let emv = emax * 1e3
+    echo "vcmi_err_mv = $&emv"
+  else
+    echo "a vcmi measure failed: vcmi_err_mv not printed"
+  end
+  if isw gt -1
+    let iswu = (isw - fn - fq) * 1e6
+    echo "own current while the load switches (clocks 12..15): $&iswu uA"
+  end
 end
 .endc
 .end

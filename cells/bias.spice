@@ -6,7 +6,9 @@
 *   ion_ota  out  5 uA sourced from vdd into the OTA's diode-connected NMOS (0.35..0.75 V)
 *   iop_ota  out  5 uA sunk from the OTA's diode-connected PMOS (vdd-0.75..vdd-0.35 V)
 *   ion_q    out  2 uA sourced from vdd into the quantizer's diode-connected NMOS
-*   vcmi     out  0.30 V, OTA input common mode, low impedance, 4 pF on-chip decoupling
+*   vcmi     out  0.30 V, OTA input common mode; flipped-follower output that sinks up to
+*                 ~0.2 mA (sources as a plain follower), 4.1 pF on-chip decoupling; holds
+*                 0.30 V against the resonator plates (38 pF) that join it at each ph1
 *   bias_ok  out  logic, high once the reference current is up
 *   vdd vss       supply
 *
@@ -15,19 +17,24 @@
 *   CTAT loop (Vgs/R, MN3 sets the voltage on R2): ic = Vgs3/R2, rises at ss -40 C.
 *   iref = ip + ic: the PTAT share (about 0.46 at tt) is chosen so that iref is flat from
 *   ss -40 C res wcs to ff 85 C res bcs.
-*   VCMI takes its own mix (PTAT share about 0.58) through R3, also rppd, so that the R
-*   spread cancels and the voltage, not the current, is flat.
+*   VCMI takes its own mix (PTAT share about 0.6) through R3, also rppd, so that the R
+*   spread cancels and the voltage, not the current, is flat. The output is a flipped voltage
+*   follower (FVF): the follower MNF runs at a fixed current and its drain drives a shunt NMOS
+*   (MSH) through a resistive level shift, so a rise of vcmi turns MSH hard on (sinks ~0.2 mA
+*   for a few tens of ns); a plain follower MNP sources when vcmi falls.
 * Start-up: per loop, a weak pull-up against a copy of the loop's current; with the loop at
 *   zero the node goes high and an NMOS pulls the loop's PMOS gate down.
 * Power-down: en low pulls every PMOS gate to vdd and every NMOS gate to vss; no branch keeps a
 *   path from vdd to vss except through an off long PMOS.
 
 * Figures from the schematic, bench startup (signoff sim, corners tt / slow / fast):
-*   ion_ota 5.000 / 4.973 / 4.996 uA, iop_ota 4.987 / 4.965 / 4.984 uA, ion_q 2.000 / 1.989 /
-*   1.998 uA; vcmi 0.299 / 0.297 / 0.299 V; own current 8.19 / 8.01 / 8.33 uA;
-*   off current (en low) 9.2 / 0.26 / 44 nA; settle_us 0.39 / 0.49 / 0.28 from the supply ramp.
+*   ion_ota 5.000 / 4.973 / 4.995 uA, iop_ota 4.987 / 4.965 / 4.984 uA, ion_q 2.000 / 1.989 /
+*   1.998 uA; vcmi 0.3016 / 0.3005 / 0.3004 V; own current 10.58 / 9.93 / 11.15 uA;
+*   off current (en low) 9.3 / 0.26 / 45 nA; settle_us 0.44 / 0.49 / 0.25 from the supply ramp;
+*   vcmi_err_mv 5.1 / 2.4 / 3.6 (38 pF of plates from 0.35 V onto vcmi each ph1, 50 ns after;
+*   the follower alone gave 44 / 46 / 44 mV).
 *   Delivered currents vary < 1 % over the consumers' node ranges (0.35..0.75 V, DC sweep in a
-*   plain ngspice run, not a bench).
+*   plain ngspice run, not a bench, made before the FVF output; not rerun since).
 
 .subckt bias en ion_ota iop_ota ion_q vcmi bias_ok vdd vss
 
@@ -97,21 +104,49 @@ XMPO1C ion_ota ap xq1 vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=13.6p ad=13.6p ps=80
 XMPO2 xq2 vgp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPO2C ion_q ap xq2 vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* ---------------- VCMI = (1.5 ip + ic) R3, then an NMOS follower ----------------
-* 1.5 PTAT units + 1 CTAT unit (~1.23 uA): PTAT share ~0.58 makes (i R3) flat over corners
-XMP7 vg7 pp vdl vdd sg13_lv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* ---------------- VCMI = (1.8 ip + ic) R3, then a flipped voltage follower ----------------
+* 1.8 PTAT units + 1 CTAT unit (~1.37 uA): PTAT share ~0.6 makes vcmi flat over corners
+* (op, plain ngspice: 0.3016 / 0.3005 / 0.3004 V at tt / slow / fast)
+XMP7 vg7 pp vdl vdd sg13_lv_pmos w=7.2u l=4u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMP8 vg7 cp vdl vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Replica follower MNF0 (2 units) on R3: its gate vg7 = 0.30 V + Vgs
-XMNF0 vg7 vg7 s3 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* R3: 0.30 V / 1.23 uA
-XR3 s3 vss vss rppd w=0.5u l=30.3u b=14
-* Follower's own header (its current pulses must not move vdl): W = 2 um, L = 0.13 um
+* Replica follower MNF0 (2.23 units) on R3: its gate vg7 = 0.30 V + Vgs; at MNF's density
+XMNF0 vg7 vg7 s3 vss sg13_lv_nmos w=8.9u l=1u ng=2 as=3.026p ad=3.026p ps=18.48u pd=18.48u
+* R3: 0.30 V / 1.37 uA
+XR3 s3 vss vss rppd w=0.5u l=29.4u b=14
+* vg7 decoupling, 26 x 26 um = 1 pF: without it the followers' Cgs kick vg7 by a third of each
+* vcmi step and the set point itself undershoots (9 mV below 0.30 V at fast, startup bench)
+XCG7 vg7 vss cap_cmim w=26u l=26u
+* Plain follower's own header (its current pulses must not move vdl): W = 2 um, L = 0.13 um
 XHDF vdf en_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Output follower: 2 uA sink at the replica's density (3.25 units vs 2 units at 1.23 uA)
-XMNF vdf vg7 vcmi vss sg13_lv_nmos w=13u l=1u ng=3 as=4.42p ad=4.42p ps=26.68u pd=26.68u
-* Follower sink: 2 NMOS units (Vds 0.3 V, no cascode room)
-XMNS vcmi vgn vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* On-chip decoupling: 52 x 52 um cap_cmim = 4.1 pF
+
+* Output stage. Rest currents: Ib = 3 uA in; 2 uA through MNF, 1 uA through RLS; MNP 1 uA; MSH
+* sinks MNF + MNP = 3 uA. The FVF loop (vcmi -> MNF as common gate -> vfd -> RLS/CLS -> vg2 ->
+* MSH -> vcmi) holds vcmi at vg7 - Vgs(MNF at 2 uA) = s3.
+* MNF: FVF device, 2 uA at the replica's density (3.25 units vs 2.23 units at 1.37 uA); its Vds
+* (vfd - vcmi = 0.24 / 0.37 / 0.12 V at tt / slow / fast) is near the replica's own Vgs
+XMNF vfd vg7 vcmi vss sg13_lv_nmos w=13u l=1u ng=3 as=4.42p ad=4.42p ps=26.68u pd=26.68u
+* Ib: 3 PMOS units on vgp, cascoded on ap (vfd up to 0.67 V at slow). The cascode is kept
+* narrow (W/L = 12): its Cgd carries vfd's 0.3 V swing into ap, the ion_* cascode gate; at
+* 24 um the delivered currents rippled 2 %, at 6 um 0.7 % (1.3 % at slow) for a few ns per clock
+XMPIB xib vgp vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMPIBC vfd ap xib vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* Level shift vfd -> vg2: I_ls = 1 uA on RLS (~0.24 V; 0.25 / 0.29 / 0.21 V at tt / slow /
+* fast) keeps vfd near vg7, MNF saturated, while MSH's gate sits at its own Vgs. CLS (26 x 26
+* um, 1 pF, 25x MSH's gate) bypasses RLS, so vg2 follows vfd at once.
+XRLS vfd vg2 vss rppd w=0.5u l=30.3u b=14
+XCLS vfd vg2 cap_cmim w=26u l=26u
+* I_ls sink: 1 NMOS unit, its gate on a filtered copy of vgn (420 kOhm, 0.22 pF): vg2's swing
+* through its Cgd would ripple iop_ota by 1 %; with the filter 0.15 %
+XRFN vgn vgnf vss rppd w=0.5u l=40u b=19
+XCFN vgnf vss cap_cmim w=12u l=12u
+XMLSS vg2 vgnf vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Shunt sink MSH: W/L = 8: ~3 uA at rest with vg2 = 0.2..0.37 V, ~0.2 mA once vg2 is 0.75 V,
+* enough to take the plates' charge (38 pF x 45 mV = 1.7 pC) in ~20 ns
+XMSH vcmi vg2 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Plain follower MNP: 1 uA at rest (1.6 units at MNF's density), sources while vcmi is low
+XMNP vdf vg7 vcmi vss sg13_lv_nmos w=6.5u l=1u ng=2 as=2.21p ad=2.21p ps=13.68u pd=13.68u
+* On-chip decoupling: 52 x 52 um cap_cmim = 4.1 pF (kept: the FVF, not the cap, takes the
+* charge; 38 pF x 50 mV would need ~150 pF to stay within 10 mV passively)
 XCV vcmi vss cap_cmim w=52u l=52u
 
 * ---------------- bias_ok: copy of iref against a weak sink ----------------
@@ -135,6 +170,9 @@ XSW9 vg7 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XSW10 vcmi en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW11 sup en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW12 suc en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* FVF drain and shunt gate to vss while en is low (Ib is off with vgp at vdd)
+XSW14 vfd en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSW15 vg2 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW13 okn en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends bias

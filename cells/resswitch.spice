@@ -24,35 +24,46 @@
 + ph1 ph1d ph1d_b ph2 ph2d ph2d_b ph1x ph1dx ph1dx_b ph2x ph2dx ph2dx_b
 + ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b dp dp_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vss
 
-* ---- Cs input switch, p side: bootstrapped, Vgs = vdd whatever the input (0.14..1.06 V) ----
-* boost cap 0.2 pF: ten times the gate node's load (switch gate 8 fF + junctions), so the gate
-* reaches about 0.9 vdd above the input
+* ---- Cs input switches: bootstrapped NMOS, Vgs about 0.9 vdd whatever the input (0.14..1.06 V).
+* Nodes per side (p shown as bp_*): t, b the boost capacitor's plates, g the switch gate, x the
+* gate of the PMOS that joins t to g, k and m the middle nodes of the two pull-down stacks.
+* Off (ph1d low): b to vss (XMB1), t to vdd (XMB2, its gate g at vss), g to vss (XMB6 + XMB7),
+*   x held at t (XMB4), so the boost capacitor charges to vdd.
+* On (ph1d high): x is pulled to vss by XMB9 through XMB5; XMB3 then joins t to g, g rises,
+*   XMB8 joins b to the input and t rides to vin + 0.9 vdd: the gate never goes more than vdd
+*   above the input. The turn-on does not rest on any floating node:
+*   x is pulled to the rail, not to the bottom plate (the first cut pulled x to b, which floated
+*   between XMB1's release and XMB8's turn-on, and the switch never closed).
+*   XMB4 is the one device that XMB9 overpowers at the turn-on, for the few hundred ps until g
+*   rises and turns it off: it is kept weak (0.3 um / 0.5 um) against the 2 um stack.
+* XMB5 (gate at vdd) keeps XMB9's drain below vdd - Vt: at the turn-off x follows t, which is
+* still near vin + 0.9 vdd until b reaches vss. While on, x = 0 and XMB3's gate holds
+* vin + 0.9 vdd (up to about 2 V at fast, at the input's top): an oxide-stress item for layout
+* review, not checked by any bench here.
+* Sizes: boost cap 0.2 pF (11.5 um square), ten times the gate node's load (the switch's 5 um
+*   gate, XMB8, XMB2, XMB4 and the junctions), so g reaches about 0.9 vdd above the input;
+*   the switch 5 um / 0.13 um, about 150 Ohm at Vgs ~1 V at tt: tau 0.3 ns with Cs = 2 pF;
+*   XMB3 2 um and the x stack 2 um + 2 um so that g rises within a few ns; the rest 1 um.
+* p side
 XCBP bp_t bp_b cap_cmim w=11.5u l=11.5u
-* bottom plate to ground while off
 XMB1P bp_b ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* top plate to vdd while off (gate = boosted gate, low while off); n-well on the top plate
 XMB2P bp_t bp_g vdd bp_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* top plate to the switch gate while on: 2 um for a fast rise of the gate
 XMB3P bp_g bp_x bp_t bp_t sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* holds XMB3's gate at the top plate while off
-XMB4P bp_x bp_g bp_t bp_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pulls XMB3's gate to the bottom plate while on
-XMB5P bp_x ph1d bp_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* discharge path of the gate while off; XMB6 (gate at vdd) keeps the boosted gate's swing off XMB7
+XMB4P bp_x bp_g bp_t bp_t sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB5P bp_x vdd bp_k vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB9P bp_k ph1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB6P bp_g vdd bp_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB7P bp_m ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bottom plate to the input while on
 XMB8P bp_b bp_g inp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the switch: 5 um at Vgs ~ 1 V is about 150 Ohm at tt; tau with Cs = 0.3 ns
 XMSP csl_p bp_g inp vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* ---- Cs input switch, n side ----
+* n side (the same devices on inn)
 XCBN bn_t bn_b cap_cmim w=11.5u l=11.5u
 XMB1N bn_b ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB2N bn_t bn_g vdd bn_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB3N bn_g bn_x bn_t bn_t sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4N bn_x bn_g bn_t bn_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB5N bn_x ph1d bn_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB4N bn_x bn_g bn_t bn_t sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB5N bn_x vdd bn_k vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB9N bn_k ph1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB6N bn_g vdd bn_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB7N bn_m ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB8N bn_b bn_g inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
