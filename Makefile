@@ -1,6 +1,6 @@
 # munsdm: build and check.
 #   make          the main job: the whole modulator on transistors at typical (ramp bench),
-#                 printing its figures
+#                 printing its progress while it runs and its figures at the end
 #   make test     the measurement code's tests, then the whole sign-off (signoff run)
 #   make rtl      the sequencer: Icarus image for d_cosim, and its kit-gate netlist
 #   make bench B=name [C=corner]   one bench at one corner while designing
@@ -12,14 +12,31 @@ C ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl test pytest signoff bench clean
+# The main job runs the tt ramp alone (no mismatch samples) in the background and prints how far
+# its transient has got (the progress line that the benches' sequencer prints every 13 clocks,
+# benches/seq_bench.sv), then the bench's figures.
+MAIN_OUT := build/main
 all: rtl
-	signoff sim $(CONFIG) ramp --corner tt
+	@rm -rf $(MAIN_OUT); \
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 --out $(MAIN_OUT) -j 1 > $(MAIN_OUT).log 2>&1 & pid=$$!; \
+	log=$(MAIN_OUT)/spec/ramp/tt/run.log; last=""; \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 20; \
+	  p=$$( [ -f $$log ] && grep -o 'progress: [0-9.]* us simulated' $$log | tail -1 ); \
+	  [ -n "$$p" ] && [ "$$p" != "$$last" ] && echo "ramp at tt, $$p of 163 us ($$SECONDS s)"; last=$$p; \
+	done; \
+	wait $$pid; rc=$$?; cat $(MAIN_OUT).log; exit $$rc
 
-rtl: build/rtl/munsdm_seq.vvp build/rtl/munsdm_seq_gates.spice
+rtl: build/rtl/munsdm_seq.vvp build/rtl/munsdm_seq_bench.vvp build/rtl/munsdm_seq_gates.spice
 
 build/rtl/munsdm_seq.vvp: rtl/munsdm_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the transistor benches' sequencer: munsdm_seq with a progress line (benches/seq_bench.sv)
+build/rtl/munsdm_seq_bench.vvp: benches/seq_bench.sv rtl/munsdm_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s munsdm_seq_bench -o $@ $^
 
 build/rtl/munsdm_seq.json: rtl/munsdm_seq.sv flow/seq_synth.tcl
 	mkdir -p build/rtl

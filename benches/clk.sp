@@ -18,6 +18,8 @@ clk: clkgen alone, loaded, from a bench clock through kit gates
 *              (crossings of 0.2 vdd rising, or 0.8 vdd falling for a complement), and an X and
 *              a Y phase of the same kind are never high together; the sum of the misses
 *   i_off_na   clkgen's supply current with en low and the clock stopped (4.8..5.3 us)
+* Log lines (not figures): outputs out of their off state while en is low; the first gated
+* phases after en rises (ph1y, then ph2x).
 
 .param tper=390.625n
 Vsup vdd 0 pwl(0 0 20n {vdd})
@@ -267,5 +269,20 @@ foreach nd ph1_b ph2_b ph1d_b ph2d_b ph1x_b ph1dx_b ph2x_b ph2dx_b ph1y_b ph1dy_
   let nbad = nbad + (vecmax((v($nd) lt 0.9 * vd) * wcp) gt 0.5)
 end
 echo "outputs out of their off state while en is low: $&nbad (0 expected)"
+* ---- log only (not a figure): the X/Y select's state from en low is the documented one, so
+* the first cycle after en rises is a Y cycle (ph1y first) with ph2x after it ----
+let f1x = 1
+let f1y = 1
+let f2x = 1
+let f2y = 1
+meas tran f1x when v(ph1x)=$&vh rise=1
+meas tran f1y when v(ph1y)=$&vh rise=1
+meas tran f2x when v(ph2x)=$&vh rise=1
+meas tran f2y when v(ph2y)=$&vh rise=1
+if (f1y lt f1x) * (f2x lt f2y) * (f1y lt f2x) * (f1x lt 1) * (f2y lt 1)
+  echo "first cycle after en rises: ph1y, then ph2x (as expected)"
+else
+  echo "first cycle after en rises: NOT ph1y then ph2x"
+end
 .endc
 .end

@@ -1,44 +1,60 @@
 ota bench: open-loop gain, loop gain in the integrating and hold networks (Middlebrook), CM loop, swing, slew and supply current
 *
-* Instances of the cell `ota`, each with its own supply source (for its current):
+* Instances of the cell `ota`, each with its own supply source (for its current) and its own
+* `bias` cell (ion_ota, iop_ota and vcmi; en tied high through 10 kOhm; ion_q into a stand-in
+* of the quantizer's diode):
 *   xa  integrating-phase network (ph2 static): CI = 8.3 pF from each output to the opposite
-*       input; at each input Cs = 2 pF, Ch1 = Ch2 = 8.3 pF to vcm through 200 Ohm.
+*       input; at each input Cs = 2 pF (right plate to the input through a 4 um NMOS, left
+*       plate to vrefp through an 8 um PMOS on the p side and to vrefn through a 4 um NMOS on
+*       the n side, the DAC at y = 1) and Ch1 = Ch2 = 8.3 pF (right plate to the input through
+*       a 10 um NMOS, left plate to vcm through a 30 um NMOS + 40 um PMOS transmission gate).
 *   xb  hold-phase network (ph1 static): CI alone in feedback; each output charges Ch1 and Ch2
-*       (8.3 pF each, through 200 Ohm + 200 Ohm to vcmi) and the summer's 0.58 pF and 0.29 pF
-*       (through 500 Ohm to vcm).
-*   xc  open loop, legs off: DC gain and the swing sweep (DC feedback through 100 MOhm).
+*       (8.3 pF each; left plate on the output through a 30 um + 40 um gate, right plate to
+*       vcmi through a 10 um NMOS) and the summer's Cc 0.58 pF and Cd 0.29 pF (6 um + 6 um and
+*       4 um + 4 um gates, as in the summer; their other plate to vcm).
+*   xc  open loop, legs off: DC gain and the swing sweep (DC feedback through 1 MOhm).
 *   xd  as xc with the legs on: supply current with the legs on.
 *   xe, xg  outputs shorted together through an ammeter (their common mode left to the CMFB),
-*       inputs overdriven by +-0.1 V: slew current per side, legs on / off.
+*       inputs overdriven by +-0.1 V about vcmi: slew current per side, legs on / off.
 *   xh  outputs shorted as in xe: transconductance.
-* Every output carries a 0.3 pF wire load (Cw, estimated). Capacitors of the loop network are
-* cap_cmim; closed switches are plain 200 Ohm / 500 Ohm resistors (stand-ins for closed
-* transmission gates at tt). ion/iop come from bench current sources standing in for `bias`.
-* Phase and leg levels are DC through 1 kOhm.
+* Every output carries a 0.3 pF wire load (Cw, estimated); each virtual ground 50 fF (wires
+* and the junctions of the switches that are open in that phase, estimated). Capacitors of the
+* loop networks are cap_cmim; every closed switch is a kit sg13_lv device sized as in the
+* resonator's switch cell (L = 0.13 um), its gate held by the instance's DC phase levels.
+* Phase, leg and switch-gate levels are DC through 1 kOhm. vcm, vrefp and vrefn are the bench
+* references (vdd/2, vcm +- 0.4 V).
 * Loop gain: a series voltage probe and a shunt current probe at each output (between the
 * cell's output pin and its net, which holds the CMFB sense pin), injected in antiphase (DM)
 * or in phase (CM); T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(load),
 * Ti = i(into driver)/i(into load). The CM loop broken at the outputs holds the CMFB loop.
 * Bench-only DC definitions: the inputs, held only by capacitors in a static phase, get
 * their DC from each output through a resistor (10 MOhm in xa/xb; 1 MOhm in xc/xd, where it
-* ends at a gate and carries no signal current)
-* and a (vcm - vcmi) level shift; the CMFB control node, held only by Cc/Cr, gets its DC
+* ends at a gate and carries no signal current) and a (vcm - vcmi) level shift (a unity VCVS
+* from vcm and that instance's vcmi); the CMFB control node, held only by Cc/Cr, gets its DC
 * from each output through a large resistor (10 MOhm in xa/xb, 1 GOhm elsewhere) and a
 * battery of (vcm - vbn) (a unity VCVS from vcm and that instance's vbn), the steady state
 * of the switched-capacitor CMFB: vctl - vbn = vocm - vcm. Their corners
 * (< 2 kHz) are far below the unity-gain frequencies; xc/xd use 1 GOhm on the CMFB node so
 * that the open-loop gain is not loaded.
+* Supply current: each instance's vdd pin plus the ion_ota current that its bias cell sources
+* into it (an ammeter in the ion line), i.e. both 5 uA bias inputs are counted in the OTA.
+* op_ok is 0 (and no loop, gain or current figure is printed) unless every bias cell delivers
+* ion_ota within 25 % of 5 uA and the output and input common modes are within 30 mV of vcm
+* and vcmi.
 
-.param vcmi_v = 0.30
-.param rsw = 200
 vcmsrc vcm 0 {vdd/2}
-vcmisrc vcmi 0 {vcmi_v}
+vrpsrc vrefp 0 {vdd/2+0.4}
+vrnsrc vrefn 0 {vdd/2-0.4}
 vhi hi 0 {vdd}
+* the bias cells' supply and enable (one for all)
+vbsup vbias 0 {vdd}
+ren vbias en 10k
 
 * ------------------------------------------------------------------ A: integrating network
 vdda vdda 0 {vdd}
-iiona vdda iona dc 5u
-iiopa iopa 0 dc 5u
+xbia en iona0 iopa ionqa vcmia boka vbias 0 bias
+vmiona iona0 iona 0
+xlqa ionqa ionqa 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 ra1 0 ph1a 1k
 ra2 hi ph1ba 1k
 ra3 hi ph2a 1k
@@ -56,25 +72,37 @@ cwpa rpa 0 0.3p
 cwna rna 0 0.3p
 xcipa vgna rpa cap_cmim w=74.4u l=74.4u
 xcina vgpa rna cap_cmim w=74.4u l=74.4u
-xcspa vgpa cspa cap_cmim w=36.5u l=36.5u
-xh1pa vgpa h1pa cap_cmim w=74.4u l=74.4u
-xh2pa vgpa h2pa cap_cmim w=74.4u l=74.4u
-rcspa cspa vcm {rsw}
-rh1pa h1pa vcm {rsw}
-rh2pa h2pa vcm {rsw}
-xcsna vgna csna cap_cmim w=36.5u l=36.5u
-xh1na vgna h1na cap_cmim w=74.4u l=74.4u
-xh2na vgna h2na cap_cmim w=74.4u l=74.4u
-rcsna csna vcm {rsw}
-rh1na h1na vcm {rsw}
-rh2na h2na vcm {rsw}
-* switch parasitics at the virtual ground (estimated)
+* Cs (2 pF): right plate to the virtual ground (4 um NMOS), left plate to the DAC reference
+xcspa csrpa cslpa cap_cmim w=36.5u l=36.5u
+xmcspa1 csrpa ph2a vgpa 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcspa2 cslpa ph2ba vrefp hi sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcsna csrna cslna cap_cmim w=36.5u l=36.5u
+xmcsna1 csrna ph2a vgna 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcsna2 cslna ph2a vrefn 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Ch1, Ch2 (8.3 pF): right plate to the virtual ground (10 um NMOS), left plate to vcm (gate)
+xh1pa h1rpa h1lpa cap_cmim w=74.4u l=74.4u
+xmh1pa1 h1rpa ph2a vgpa 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh1pa2 h1lpa ph2a vcm 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh1pa3 h1lpa ph2ba vcm hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xh2pa h2rpa h2lpa cap_cmim w=74.4u l=74.4u
+xmh2pa1 h2rpa ph2a vgpa 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh2pa2 h2lpa ph2a vcm 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh2pa3 h2lpa ph2ba vcm hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xh1na h1rna h1lna cap_cmim w=74.4u l=74.4u
+xmh1na1 h1rna ph2a vgna 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh1na2 h1lna ph2a vcm 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh1na3 h1lna ph2ba vcm hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xh2na h2rna h2lna cap_cmim w=74.4u l=74.4u
+xmh2na1 h2rna ph2a vgna 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmh2na2 h2lna ph2a vcm 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh2na3 h2lna ph2ba vcm hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* wires and open switches at the virtual ground (estimated)
 cwgpa vgpa 0 50f
 cwgna vgna 0 50f
 rdpa rpa dpa 10meg
-vlpa dpa vgna dc {vdd/2-vcmi_v}
+elpa dpa vgna vcm vcmia 1
 rdna rna dna 10meg
-vlna dna vgpa dc {vdd/2-vcmi_v}
+elna dna vgpa vcm vcmia 1
 rbpa rpa bpa 10meg
 ebpa bpa xa.vctl vcm iona 1
 rbna rna bna 10meg
@@ -82,8 +110,9 @@ ebna bna xa.vctl vcm iona 1
 
 * ------------------------------------------------------------------ B: hold network
 vddb vddb 0 {vdd}
-iionb vddb ionb dc 5u
-iiopb iopb 0 dc 5u
+xbib en ionb0 iopb ionqb vcmib bokb vbias 0 bias
+vmionb ionb0 ionb 0
+xlqb ionqb ionqb 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rb1 hi ph1b 1k
 rb2 0 ph1bb 1k
 rb3 0 ph2b 1k
@@ -103,32 +132,40 @@ xcipb vgnb rpb cap_cmim w=74.4u l=74.4u
 xcinb vgpb rnb cap_cmim w=74.4u l=74.4u
 cwgpb vgpb 0 50f
 cwgnb vgnb 0 50f
-* Ch1, Ch2 sampling r: output switch, capacitor, switch to vcmi
-rh1pb rpb h1pb {rsw}
-xh1pb h1qb h1pb cap_cmim w=74.4u l=74.4u
-rq1pb h1qb vcmi {rsw}
-rh2pb rpb h2pb {rsw}
-xh2pb h2qb h2pb cap_cmim w=74.4u l=74.4u
-rq2pb h2qb vcmi {rsw}
-rh1nb rnb h1nb {rsw}
-xh1nb h1rb h1nb cap_cmim w=74.4u l=74.4u
-rq1nb h1rb vcmi {rsw}
-rh2nb rnb h2nb {rsw}
-xh2nb h2rb h2nb cap_cmim w=74.4u l=74.4u
-rq2nb h2rb vcmi {rsw}
-* summer's Cc (0.58 pF) and Cd (0.29 pF) taking r
-rscpb rpb scpb 500
+* Ch1, Ch2 sampling r: left plate on the output (30 um + 40 um gate), right plate to vcmi (10 um)
+xh1pb h1lpb h1rpb cap_cmim w=74.4u l=74.4u
+xmh1pb1 rpb ph1b h1lpb 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh1pb2 rpb ph1bb h1lpb hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmh1pb3 h1rpb ph1b vcmib 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xh2pb h2lpb h2rpb cap_cmim w=74.4u l=74.4u
+xmh2pb1 rpb ph1b h2lpb 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh2pb2 rpb ph1bb h2lpb hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmh2pb3 h2rpb ph1b vcmib 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xh1nb h1lnb h1rnb cap_cmim w=74.4u l=74.4u
+xmh1nb1 rnb ph1b h1lnb 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh1nb2 rnb ph1bb h1lnb hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmh1nb3 h1rnb ph1b vcmib 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xh2nb h2lnb h2rnb cap_cmim w=74.4u l=74.4u
+xmh2nb1 rnb ph1b h2lnb 0 sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmh2nb2 rnb ph1bb h2lnb hi sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmh2nb3 h2rnb ph1b vcmib 0 sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* summer's Cc (0.58 pF, 6 um + 6 um gate) and Cd (0.29 pF, 4 um + 4 um gate) taking r
 xscpb scpb vcm cap_cmim w=19.66u l=19.66u
-rsdpb rpb sdpb 500
+xmscpb1 rpb ph1b scpb 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmscpb2 rpb ph1bb scpb hi sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xsdpb sdpb vcm cap_cmim w=13.9u l=13.9u
-rscnb rnb scnb 500
+xmsdpb1 rpb ph1b sdpb 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsdpb2 rpb ph1bb sdpb hi sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xscnb scnb vcm cap_cmim w=19.66u l=19.66u
-rsdnb rnb sdnb 500
+xmscnb1 rnb ph1b scnb 0 sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmscnb2 rnb ph1bb scnb hi sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xsdnb sdnb vcm cap_cmim w=13.9u l=13.9u
+xmsdnb1 rnb ph1b sdnb 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsdnb2 rnb ph1bb sdnb hi sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 rdpb rpb dpb 10meg
-vlpb dpb vgnb dc {vdd/2-vcmi_v}
+elpb dpb vgnb vcm vcmib 1
 rdnb rnb dnb 10meg
-vlnb dnb vgpb dc {vdd/2-vcmi_v}
+elnb dnb vgpb vcm vcmib 1
 rbpb rpb bpb 10meg
 ebpb bpb xb.vctl vcm ionb 1
 rbnb rnb bnb 10meg
@@ -136,8 +173,9 @@ ebnb bnb xb.vctl vcm ionb 1
 
 * ------------------------------------------------------------------ C: open loop, legs off
 vddc vddc 0 {vdd}
-iionc vddc ionc dc 5u
-iiopc iopc 0 dc 5u
+xbic en ionc0 iopc ionqc vcmic bokc vbias 0 bias
+vmionc ionc0 ionc 0
+xlqc ionqc ionqc 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rc1 0 ph1c 1k
 rc2 hi ph1bc 1k
 rc3 hi ph2c 1k
@@ -147,11 +185,14 @@ rc6 hi legbc 1k
 xc vgpc vgnc opc onc opc onc vcm ionc iopc ph1c ph1bc ph2c ph2bc legc legbc vddc 0 ota
 cwpc opc 0 0.3p
 cwnc onc 0 0.3p
-* DC feedback with level shift; the swing sweep moves the two shifts apart (vod = 2 s)
+* DC feedback with level shift (vcm - vcmi, then the swing offset s that the sweep sets with
+* alter: vop = vcm + s, von = vcm - s; the AC drive sits on the same sources)
 rfpc opc fpc 1meg
-vlpc fpc vgnc dc {vdd/2-vcmi_v} ac 0.5
+elpc fpc lpc vcm vcmic 1
+vlpc lpc vgnc dc 0 ac 0.5
 rfnc onc fnc 1meg
-vlnc fnc vgpc dc {vdd/2-vcmi_v} ac 0.5 180
+elnc fnc lnc vcm vcmic 1
+vlnc lnc vgpc dc 0 ac 0.5 180
 rbpc opc bpc 1g
 ebpc bpc xc.vctl vcm ionc 1
 rbnc onc bnc 1g
@@ -159,8 +200,9 @@ ebnc bnc xc.vctl vcm ionc 1
 
 * ------------------------------------------------------------------ D: as C, legs on
 vddd vddd 0 {vdd}
-iiond vddd iond dc 5u
-iiopd iopd 0 dc 5u
+xbid en iond0 iopd ionqd vcmid bokd vbias 0 bias
+vmiond iond0 iond 0
+xlqd ionqd ionqd 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rd1 0 ph1d 1k
 rd2 hi ph1bd 1k
 rd3 hi ph2d 1k
@@ -171,9 +213,9 @@ xd vgpd vgnd opd ond opd ond vcm iond iopd ph1d ph1bd ph2d ph2bd legd legbd vddd
 cwpd opd 0 0.3p
 cwnd ond 0 0.3p
 rfpd opd fpd 1meg
-vlpd fpd vgnd dc {vdd/2-vcmi_v}
+elpd fpd vgnd vcm vcmid 1
 rfnd ond fnd 1meg
-vlnd fnd vgpd dc {vdd/2-vcmi_v}
+elnd fnd vgpd vcm vcmid 1
 rbpd opd bpd 1g
 ebpd bpd xd.vctl vcm iond 1
 rbnd ond bnd 1g
@@ -181,8 +223,9 @@ ebnd bnd xd.vctl vcm iond 1
 
 * ------------------------------------------------------------------ E: slew current, legs on
 vdde vdde 0 {vdd}
-iione vdde ione dc 5u
-iiope iope 0 dc 5u
+xbie en ione0 iope ionqe vcmie boke vbias 0 bias
+vmione ione0 ione 0
+xlqe ionqe ionqe 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 re1 0 ph1e 1k
 re2 hi ph1be 1k
 re3 hi ph2e 1k
@@ -193,9 +236,11 @@ xe vipe vine ope one ope one vcm ione iope ph1e ph1be ph2e ph2be lege legbe vdde
 vshe ope one dc 0
 cwpe ope 0 0.3p
 cwne one 0 0.3p
-vsipe sipe 0 {vcmi_v+0.1}
+* inputs at vcmi +- 0.1 V through 1 kOhm
+esie sie 0 vcmie 0 1
+vsipe sipe sie dc 0.1
 rsipe sipe vipe 1k
-vsine sine 0 {vcmi_v-0.1}
+vsine sine sie dc -0.1
 rsine sine vine 1k
 rbpe ope bpe 1g
 ebpe bpe xe.vctl vcm ione 1
@@ -204,8 +249,9 @@ ebne bne xe.vctl vcm ione 1
 
 * ------------------------------------------------------------------ G: slew current, legs off
 vddg vddg 0 {vdd}
-iiong vddg iong dc 5u
-iiopg iopg 0 dc 5u
+xbig en iong0 iopg ionqg vcmig bokg vbias 0 bias
+vmiong iong0 iong 0
+xlqg ionqg ionqg 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rg1 0 ph1g 1k
 rg2 hi ph1bg 1k
 rg3 hi ph2g 1k
@@ -216,9 +262,10 @@ xg vipg ving opg ong opg ong vcm iong iopg ph1g ph1bg ph2g ph2bg legg legbg vddg
 vshg opg ong dc 0
 cwpg opg 0 0.3p
 cwng ong 0 0.3p
-vsipg sipg 0 {vcmi_v+0.1}
+esig sig 0 vcmig 0 1
+vsipg sipg sig dc 0.1
 rsipg sipg vipg 1k
-vsing sing 0 {vcmi_v-0.1}
+vsing sing sig dc -0.1
 rsing sing ving 1k
 rbpg opg bpg 1g
 ebpg bpg xg.vctl vcm iong 1
@@ -227,8 +274,9 @@ ebng bng xg.vctl vcm iong 1
 
 * ------------------------------------------------------------------ H: transconductance
 vddh vddh 0 {vdd}
-iionh vddh ionh dc 5u
-iioph ioph 0 dc 5u
+xbih en ionh0 ioph ionqh vcmih bokh vbias 0 bias
+vmionh ionh0 ionh 0
+xlqh ionqh ionqh 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 rh1 0 ph1h 1k
 rh2 hi ph1bh 1k
 rh3 hi ph2h 1k
@@ -239,14 +287,24 @@ xh viph vinh oph onh oph onh vcm ionh ioph ph1h ph1bh ph2h ph2bh legh legbh vddh
 vshh oph onh dc 0
 cwph oph 0 0.3p
 cwnh onh 0 0.3p
-vsiph siph 0 dc {vcmi_v} ac 0.5
+esih sih 0 vcmih 0 1
+vsiph siph sih dc 0 ac 0.5
 rsiph siph viph 1k
-vsinh sinh 0 dc {vcmi_v} ac 0.5 180
+vsinh sinh sih dc 0 ac 0.5 180
 rsinh sinh vinh 1k
 rbph oph bph 1g
 ebph bph xh.vctl vcm ionh 1
 rbnh onh bnh 1g
 ebnh bnh xh.vctl vcm ionh 1
+
+* the live state of each bias cell's two loops, for the operating point
+.nodeset v(xbia.nn)=0.2 v(xbia.cb)=0.25 v(xbia.pp)={vdd-0.45} v(xbia.cp)={vdd-0.45} v(xbia.ca)=0.5
+.nodeset v(xbib.nn)=0.2 v(xbib.cb)=0.25 v(xbib.pp)={vdd-0.45} v(xbib.cp)={vdd-0.45} v(xbib.ca)=0.5
+.nodeset v(xbic.nn)=0.2 v(xbic.cb)=0.25 v(xbic.pp)={vdd-0.45} v(xbic.cp)={vdd-0.45} v(xbic.ca)=0.5
+.nodeset v(xbid.nn)=0.2 v(xbid.cb)=0.25 v(xbid.pp)={vdd-0.45} v(xbid.cp)={vdd-0.45} v(xbid.ca)=0.5
+.nodeset v(xbie.nn)=0.2 v(xbie.cb)=0.25 v(xbie.pp)={vdd-0.45} v(xbie.cp)={vdd-0.45} v(xbie.ca)=0.5
+.nodeset v(xbig.nn)=0.2 v(xbig.cb)=0.25 v(xbig.pp)={vdd-0.45} v(xbig.cp)={vdd-0.45} v(xbig.ca)=0.5
+.nodeset v(xbih.nn)=0.2 v(xbih.cb)=0.25 v(xbih.pp)={vdd-0.45} v(xbih.cp)={vdd-0.45} v(xbih.ca)=0.5
 
 .control
 set num_threads=1
@@ -277,9 +335,10 @@ let opok = 0
 op
 let vddv = v(hi)
 let vcmv = v(vcm)
-let vcmiv = v(vcmi)
-let i_off_ua = -1e6 * i(vddc)
-let i_on_ua = -1e6 * i(vddd)
+let vcmiv = v(vcmia)
+* supply current: the vdd pin and the ion_ota input
+let i_off_ua = 1e6 * (i(vmionc) - i(vddc))
+let i_on_ua = 1e6 * (i(vmiond) - i(vddd))
 * legs on for 120 ns of ph1 and 40 ns of ph2 in a 390.625 ns clock
 let duty = 160 / 390.625
 let i_ota_ua = i_off_ua + duty * (i_on_ua - i_off_ua)
@@ -291,7 +350,8 @@ let vocm_a_mv = 1e3 * ((v(opa) + v(ona)) / 2 - vcmv)
 let vocm_b_mv = 1e3 * ((v(opb) + v(onb)) / 2 - vcmv)
 let vicm_a = (v(vgpa) + v(vgna)) / 2
 * operating-point check: a DC solution that fell back to a transient one (or a wrong state)
-* shows as an output or input common mode off its target; then no loop figure is printed
+* shows as an output or input common mode off its target, or as a bias cell that does not
+* deliver its current; then no loop figure is printed
 let vocm_c_mv = 1e3 * ((v(opc) + v(onc)) / 2 - vcmv)
 let opok = 1
 if abs(vocm_a_mv) gt 30
@@ -306,8 +366,17 @@ end
 if abs(vicm_a - vcmiv) gt 0.03
   let opok = 0
 end
+foreach bx a b c d e g h
+  let ib = i(vmion$bx)
+  if abs(ib / 5u - 1) gt 0.25
+    let opok = 0
+  end
+end
+let ion_ua = 1e6 * i(vmiona)
 echo "op_ok = $&opok"
 if opok eq 1
+  echo "ion_bias_ua = $&ion_ua"
+  echo "vcmi_v = $&vcmiv"
   echo "i_ota_ua = $&i_ota_ua"
   echo "i_off_ua = $&i_off_ua"
   echo "i_on_ua = $&i_on_ua"
@@ -457,9 +526,8 @@ let ghi = 0
 let s = 0
 while s lt 0.55
   let s = s + 0.05
-  let vlp = vcmv - vcmiv + s
-  let vln = vcmv - vcmiv - s
-  alter vlpc dc = vlp
+  let vln = -s
+  alter vlpc dc = s
   alter vlnc dc = vln
   op
   ac lin 3 1 3
@@ -485,9 +553,8 @@ if shi gt 0
   let nb = 0
   while nb lt 4
     let s = (slo + shi) / 2
-    let vlp = vcmv - vcmiv + s
-    let vln = vcmv - vcmiv - s
-    alter vlpc dc = vlp
+    let vln = -s
+    alter vlpc dc = s
     alter vlnc dc = vln
     op
     ac lin 3 1 3

@@ -52,7 +52,12 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 * (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
 * only add to the power-down current.
 .option reltol=1e-3 rshunt=1e10 gmin=1e-10
-.tran 10n 30u
+* Maximum step 1 ns: the phases' edges are made inside clkgen (RC timers and the non-overlap
+* delays), so ngspice sets no breakpoint at them; with a larger step one Newton solve spanned
+* the legs' edge at the end of their window and diverged on the kit's PSP devices, which stopped
+* the run on "timestep too small" (doc/notes/sim-internal-edges.md). A smaller step only adds
+* time points.
+.tran 10n 30u 0 1n
 .control
 set num_threads=1
 save i(vdd) v(clk) v(en)

@@ -1,10 +1,11 @@
-* Sequencer of the benches: rtl/munsdm_seq.sv in Icarus through d_cosim (compiled by `make rtl`
-* to build/rtl/munsdm_seq.vvp). Its outputs reach the analog through kit gates, as in the macro.
+* Sequencer of the benches: rtl/munsdm_seq.sv in Icarus through d_cosim, inside
+* benches/seq_bench.sv, which adds a progress line every 13 clocks (compiled by `make rtl` to
+* build/rtl/munsdm_seq_bench.vvp). Its outputs reach the analog through kit gates, as in the macro.
 * The models stand at the top level. The bridge has one threshold, vdd/2: with a band between
 * in_low and in_high, each clock edge passed through X, and Icarus took both 0->X and X->1 as
 * rising edges (doc/notes/seq-cosim-double-edges.md).
 .model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/munsdm_seq.vvp"]
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/munsdm_seq_bench.vvp"]
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 .subckt seq_cosim clk en bias_ok bias_en int_rst valid vdd vss
 ASEQI [clk en bias_ok] [d_clk d_en d_ok] seq_in

@@ -8,7 +8,11 @@
 *   clock 3     input x = +1.05 FS while the DAC gives +1 FS (y = +1): the kick
 *   clocks 4-23 x = +1 FS, u = x - y = 0: r runs free, r[n+1] = -a r[n] - b r[n-1] + c
 * measure/trim.py (post) fits a, b, c to r read at the end of each ph1 of clocks 4-23 and
-* prints eps = a + 2 at each code and steps_up (codes whose next code has a larger a).
+* prints eps = a + 2 at each code and steps_up (codes whose next code has a larger a). It first
+* checks at each code that the kick arrived through the input path: the second difference at
+* clock 3, r[4] + a r[3] + r[2] above the free clocks' level, must be k1 x 0.05 FS (9.6 mV,
+* k1 = Cs/CI) within 10 %; otherwise it fails and prints no steps_up (design review C2: charge
+* injection alone moves r by tens of mV over a segment, so a moving r proves nothing).
 .include $ROOT/cells/resonator.spice
 .param T=390.625n tr=1n ts0={10n+5*T} seg={24*T}
 Vdd vdd 0 {vdd}
@@ -105,7 +109,10 @@ XRES inp inn vrefp vrefn vcm vcmi rp rn ion iop
 * the summer's load on r (Cc and one Cd half, 0.87 pF per side, to vcm)
 XCLP rp vcm cap_cmim w=24.1u l=24.1u
 XCLN rn vcm cap_cmim w=24.1u l=24.1u
-.tran 10n {ts0+16*seg}
+* Maximum step 1 ns, as in the whole-modulator decks (doc/notes/sim-internal-edges.md): without
+* it this deck stopped on "timestep too small" at 116.7 us at slow, as those decks did at the
+* OTA legs' edges. A smaller step only adds time points.
+.tran 10n {ts0+16*seg} 0 1n
 .control
 set num_threads=1
 set wr_singlescale

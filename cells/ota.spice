@@ -25,20 +25,47 @@
 * with the legs on each output can source and sink 40 uA (tail/2 = 40 uA, top + leg =
 * 40 uA). The top legs feed the outputs directly, so the PMOS cascodes carry 5 uA at all
 * times and their bias holds. Bias branches: iop 5 uA, vref 1.25 uA, vbpc ~1.5 uA,
-* boosters 2 x 1.25 uA. From the ota bench (schematic, plain ngspice, tt): 86 uA legs off,
-* 175 uA legs on, 123 uA average at the legs' duty (160 ns of 390.6 ns).
-* With ion = iop = 0 every mirror gate goes to its off rail: all PMOS sources, NMOS sinks
-* and bias branches are cut (power-down current not yet measured, see the report).
+* boosters 2 x 1.25 uA.
+* Output legs: each leg is a current source with its source on the rail and a switch in its
+* drain (the switch of the tail and top legs a PMOS on leg_b, of the sink legs an NMOS on
+* leg). While a leg is off, its drain node (tls, tpsp, tpsn, nlsp, nlsn) is held at the rail
+* by the leg's own channel (in triode at Vds = 0, its gate still biased), so no node of the
+* legs is left floating in either state. The first cut switched the legs' sources instead;
+* those nodes were then held only by leakage and junction capacitance while the leg was off
+* and slammed to the rail at each leg edge, where the whole-modulator transients' failed
+* Newton steps started (design note "ota: floating nodes of the output legs"). The legs'
+* gates sit on their own lines (vblp, vbln), RC-filtered copies of iop/ion, so that their
+* edges do not kick the core's bias lines.
+* Figures: see the end of this header.
+* With ion = iop = 0 every mirror gate goes to its off rail (the leg lines follow through
+* their 100 kOhm): all PMOS sources, NMOS sinks and bias branches are cut (power-down
+* current not yet measured).
 *
 * Unit devices: PMOS current sources 6.25u/0.5u per 2.5 uA (0.2 uA/sq, vdsat ~0.12 V);
 * NMOS current sources 5u/1u per 2.5 uA (0.5 uA/sq, vdsat ~0.12 V).
-* Junction areas: as = ad = 0.3 um x W, ps = pd = W (shared fingers), estimated.
+* Junction areas: as = ad = 0.3 um x W, ps = pd = W (shared fingers), estimated; the
+* single-finger leg switches as = ad = 0.34 um x W, ps = pd = 2 (W + 0.34 um).
 *
 * Offset (estimate from device areas, kit Avt pmos 2.2 mV.um, nmos 3.9 mV.um):
 *   input device 400u x 0.5u = 200 um^2 -> 0.16 mV; sink 70u x 1u = 70 um^2 -> 0.47 mV,
 *   referred to the input by gm_sink/gm_in ~ 0.9 -> 0.42 mV; per pair sqrt(2) ->
 *   sigma(Vos) ~ sqrt(2 (0.16^2 + 0.42^2)) ~ 0.64 mV (tops and boosters add < 0.1 mV).
 *   The sink legs (90 um^2) add a DC error only while the legs are on.
+*
+* Figures (schematic; bench ota, signoff sim, corners tt / slow / fast; bias from the bias
+* cell, kit switches in the phase networks):
+*   gain 81.35 / 83.83 / 77.51 dB; gm 0.831 / 1.013 / 0.713 mS; swing (gain down to 60 dB)
+*   0.416 / 0.372 / 0.457 V per side; pm 89.2 / 103.0 / 86.2 deg (ugf 5.40 / 6.44 / 5.04 MHz);
+*   pm_hold 88.4 / 106.8 / 85.0 deg; pm_cm 66.1 / 70.4 / 68.5 deg (the hold phase's, where the
+*   sampling capacitors reach the bias cell's vcmi); slew current per side 40.4 / 38.8 /
+*   41.1 uA legs on, 4.65 / 4.36 / 4.81 uA legs off; supply current (vdd pin and ion)
+*   86.4 / 81.9 / 89.1 uA legs off, 178.3 / 169.8 / 183.1 uA legs on, 124.0 / 117.9 /
+*   127.6 uA average at the legs' duty (160 ns of 390.6 ns).
+*   Hold-phase transient (the OTA in its hold network with kit switches on clock phases,
+*   r = +-0.3 V per side, 10 clocks, plain ngspice, reltol 1e-3, gear): runs through at every
+*   corner; ion/iop move at most 1.2 / 3.1 mV (tt), 1.2 / 2.8 mV (slow), 1.0 / 2.6 mV (fast)
+*   within 30 ns of any phase or leg edge (the first cut: 17.5 / 15.4 mV at tt); 117.6 uA
+*   average supply current at tt (the first cut 115.9 uA in the same run).
 
 .subckt ota vip vin vop von vsp vsn vcm ion iop ph1 ph1_b ph2 ph2_b leg leg_b vdd vss
 
@@ -48,10 +75,29 @@
 XMNB  ion ion vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=10u pd=10u
 * iop diode: 2 PMOS units (5 uA); its gate vbp = node iop feeds all PMOS current sources.
 XMPB  iop iop vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=3.75p ad=3.75p ps=12.5u pd=12.5u
-* bias decoupling, 2 pF each (36.5u x 36.5u): the leg switches kick the mirror gates through
-* the legs' gate-source capacitance at every phase start; this holds the kick to a few mV.
+* bias decoupling, 2 pF each (36.5u x 36.5u): holds the core's bias lines against what the
+* phase edges couple in (the CMFB's Cr joins ion in ph2; the tail and top sources' drains
+* jump at each phase start).
 XCDP  iop vdd cap_cmim w=36.5u l=36.5u
 XCDN  ion vss cap_cmim w=36.5u l=36.5u
+* leg gate lines: vblp = iop and vbln = ion through 100 kOhm (0.5 um x 192 um rppd, 384 sq x
+* 260 Ohm; no DC current flows, so the legs mirror exactly as before) with 1 pF to the rail
+* (25.8u x 25.8u; with the legs' own gates ~2.5 pF, tau ~250 ns). At each leg edge the legs'
+* drains swing by up to 0.5 V and move their gates' charge by some 50-70 fC: straight on
+* ion/iop that kicked them by 9-20 mV (hold transient, tt, legs drain-switched but unfiltered);
+* through this filter ion/iop stay within 1.3 mV / 3.1 mV (see the end of this header).
+XRLP  iop vblp vss rppd w=0.5u l=192u b=0
+XCLP  vblp vdd cap_cmim w=25.8u l=25.8u
+XRLN  ion vbln vss rppd w=0.5u l=192u b=0
+XCLN  vbln vss cap_cmim w=25.8u l=25.8u
+* kick compensation: leg rises when the legs turn on, while the drains' swing pulls vblp down
+* and vbln up; 58 fF from leg onto vblp (6.22u x 6.22u) and 38 fF from leg_b onto vbln
+* (5.03u x 5.03u) return about that charge, so the leg lines stay within a few mV of their
+* DC level (without them the leg lines moved 30-35 mV / 15-18 mV and the legs ran some 20 %
+* over their current while on: 134.5 uA average in the hold transient at tt against 117.8 uA,
+* both with the first 8u/0.13u top switches).
+XCKP  leg vblp cap_cmim w=6.22u l=6.22u
+XCKN  leg_b vbln cap_cmim w=5.03u l=5.03u
 * vref: half a PMOS unit (1.25 uA) into RBN sets the fold-node level that the cascode
 * boosters hold: 1.25 uA x 112 kOhm ~ 0.15 V (0.16 V slow), just above the sinks' vdsat.
 XMPBC vref iop vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1 as=0.94p ad=0.94p ps=3.125u pd=3.125u
@@ -69,12 +115,13 @@ XRBP  vdd prc vss rppd w=0.5u l=216u b=0
 * ---- input stage ----
 * tail: 24 PMOS units = 60 uA (30 uA per input device; gm 0.83 mS tt, ota bench)
 XMPT  tail iop vdd vdd sg13_lv_pmos w=150u l=0.5u ng=24 as=45p ad=45p ps=150u pd=150u
-* tail leg: 8 units = +20 uA while leg is high (tail 80 uA -> 40 uA per side slew); its
-* switch sits at the source so the leg's drain stays on the tail node; the switch is wide
-* (32u/0.13u, a few mV) because a drop at the source of a weak-inversion leg cuts its
-* current exponentially (4u switches lost ~30 % of the leg current, first try).
-XMPTL tail iop tls vdd sg13_lv_pmos w=50u l=0.5u ng=8 as=15p ad=15p ps=50u pd=50u
-XMPTS tls leg_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=32u pd=32u
+* tail leg: 8 units = +20 uA while leg is high (tail 80 uA -> 40 uA per side slew). Its switch
+* XMPTS is in the drain, between tls and the tail node: a drop there only eats the leg's
+* vsd headroom (>= 0.15 V at slow), it does not cut the current as a drop at the source of a
+* weak-inversion leg does, so 8u/0.13u (< 10 mV at 20 uA) is enough. Off, tls sits at vdd
+* through the leg's channel.
+XMPTL tls vblp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=8 as=15p ad=15p ps=50u pd=50u
+XMPTS tail leg_b tls vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * input pair: 400u/0.5u = 200 um^2 each: at 0.04 uA/sq (weak inversion) gm/I ~ 27/V, so
 * 30 uA gives gm ~ 0.8 mS; the area also sets the offset. Bulk tied to the tail (own
 * well): no body effect at the 0.30 V input common mode, which keeps the tail's headroom.
@@ -90,11 +137,14 @@ Cwt   tail vss 10f
 XMN1  foldp vctl vss vss sg13_lv_nmos w=70u l=1u ng=14 as=21p ad=21p ps=70u pd=70u
 XMN2  foldn vctl vss vss sg13_lv_nmos w=70u l=1u ng=14 as=21p ad=21p ps=70u pd=70u
 * sink legs: 18 units = +45 uA each while leg is high (35 top leg + 10 tail leg share),
-* gate on vbn (not in the CM loop); source switch 16u/0.13u (a few mV at 45 uA).
-XMNL1 foldp ion nlsp vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90u
-XMNS1 nlsp leg vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=4.8p ad=4.8p ps=16u pd=16u
-XMNL2 foldn ion nlsn vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90u
-XMNS2 nlsn leg vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=4.8p ad=4.8p ps=16u pd=16u
+* gate on vbln (a copy of vbn, not in the CM loop). Drain switch 8u/0.13u between nlsp and
+* the fold node: Vgs ~0.9 V even at slow, < 10 mV at 45 uA out of the fold node's 0.15 V
+* (the leg needs ~0.1 V); its junction adds ~3 fF to the fold node. Off, nlsp sits at vss
+* through the leg's channel.
+XMNL1 nlsp vbln vss vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90u
+XMNS1 foldp leg nlsp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNL2 nlsn vbln vss vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90u
+XMNS2 foldn leg nlsn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * wire load estimate on the CMFB control net (runs under both sink arrays)
 Cwc   vctl vss 10f
 
@@ -130,12 +180,18 @@ XMPS1 topp iop vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=3.75p ad=3.75p ps=12.
 XMPS2 topn iop vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=3.75p ad=3.75p ps=12.5u pd=12.5u
 * top legs: 14 units = +35 uA into each output while leg is high. They feed the output, not
 * the top node: through the PMOS cascode, 40 uA would need 70 mV more of its vsg and push
-* the top sources into triode (first try: 25 uA of slew instead of 40). Source switch
-* 48u/0.13u (~1 mV at 35 uA, see the tail leg).
-XMPL1 vop iop tpsp vdd sg13_lv_pmos w=87.5u l=0.5u ng=14 as=26.3p ad=26.3p ps=87.5u pd=87.5u
-XMPW1 tpsp leg_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=4 as=14.4p ad=14.4p ps=48u pd=48u
-XMPL2 von iop tpsn vdd sg13_lv_pmos w=87.5u l=0.5u ng=14 as=26.3p ad=26.3p ps=87.5u pd=87.5u
-XMPW2 tpsn leg_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=4 as=14.4p ad=14.4p ps=48u pd=48u
+* the top sources into triode (first try: 25 uA of slew instead of 40). Drain switch
+* 12u/0.3u between tpsp and the output, gate on leg_b (0 V while on): with the output high
+* (0.86 V at slow) it is a ~0.7 kOhm switch (~25 mV at 35 uA, the leg keeps ~0.2 V of vsd);
+* with the output low it works as a cascode whose source settles at its own vsg (~0.6 V),
+* so the leg stays saturated over the whole swing. L = 0.3 um because the off switch is the
+* one device between a rail-held node and the output: at 8u/0.13u its leakage (fast, 85 C)
+* loaded the outputs and cost 1 dB of gain (76.46 against 77.48 dB, ota bench, fast).
+* Off, tpsp sits at vdd through the leg's channel.
+XMPL1 tpsp vblp vdd vdd sg13_lv_pmos w=87.5u l=0.5u ng=14 as=26.3p ad=26.3p ps=87.5u pd=87.5u
+XMPW1 vop leg_b tpsp vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMPL2 tpsn vblp vdd vdd sg13_lv_pmos w=87.5u l=0.5u ng=14 as=26.3p ad=26.3p ps=87.5u pd=87.5u
+XMPW2 von leg_b tpsn vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * ---- switched-capacitor CMFB ----
 * Cc (1 pF each, 25.8u x 25.8u) couple the outputs to vctl; with ~0.7 pF of sink gates

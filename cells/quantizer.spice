@@ -5,26 +5,38 @@
 *   dp = ph2d AND y,  dn = ph2d AND NOT y  (and complements; each held to ph2d's fall),
 * and a NOR RS latch holding dout = y (y = 1 when sp > sn).
 *
-* The latch outputs lp, ln are both precharged high while latch is low. The decision
-* signals are taken from them, not from the RS latch:
+* The latch outputs lp, ln and its inner nodes xa, xb, lt are all precharged high while
+* latch is low. The decision signals are taken from lp, ln, not from the RS latch:
 *   yp = (lp low) AND (ln high),  yn = (ln low) AND (lp high),
 * both through identical inverters, so yp and yn are both low in reset and while the latch
 * is still unresolved (both outputs on the same side of the inverter threshold), and never
 * both high: no DAC level is selected before the decision, and never a wrong one.
+* The logic after the latch is hand-placed and static, with no kit cells: every stack node
+* is the output of an inverter of the stack's other input (a NOR2 is a PMOS on B fed from
+* NOT A; an OAI21's NMOS stack node is pulled to vdd while its series input is low), so no
+* node of the latch, the decision gates, the select drivers or the RS latch is ever left
+* isolated, and no gate is overpowered by another.
 *
 * Bias: ion_q (2 uA sourced by `bias`) into the diode Mb; each preamp tail mirrors it 1:1.
 * With ion_q at zero, the tails are off and the logic is static: leakage only.
 *
-* Figures (schematic; quant bench, i.e. summer + quantizer, bench clock phases):
+* Figures (schematic; quant bench, i.e. summer + quantizer, bench clock phases, signoff sim):
 *                       tt       slow      fast
-*   decide_ns          6.33      6.51      6.24   (strobe to dp/dn, |v| = 0.95 mV; ph2d
+*   decide_ns          6.36      6.56      6.25   (strobe to dp/dn, |v| = 0.95 mV; ph2d
 *                                                  itself rises 6 ns after the strobe)
-*   i_q_ua             5.98      4.07      8.43   (own vdd pin, 0.2 pF on each DAC select)
+*   i_q_ua             6.05      4.13      8.52   (own vdd pin, 0.2 pF on each DAC select)
 *   offset_mv          0.05      0.05      0.05   (below the ramp's 0.18 mV step)
-* Scratch runs (copies of the quant deck): the latch's own decision (strobe to yp) 1.7 ns
-* at slow for 0.95 mV, both preamp stages a gain of about 22 there; with ion_q = 0 and
-* every phase low, 2.5 nA at tt and 123 nA at fast, almost all kit-cell leakage (run
-* before the two hold gates hp, hn were added).
+*   sum_err_pct        0.96      0.93      0.87   (the summer's figure, with this load)
+* The kit-cell logic this replaces read 6.33 / 6.51 / 6.24 ns, 5.98 / 4.07 / 8.43 uA and the
+* same offset and sum error.
+* Scratch runs (copies of the quant deck): the latch's own decision (strobe to yp) 1.74 ns
+* at slow for 0.95 mV (1.57 ns before the tail precharge: lt now starts from vdd), both
+* preamp stages a gain of about 22 there; every node of the latch and the logic stays
+* within 75 mV of the rails at tt, except q and qb, which undershoot by 0.16 V for ~50 ps
+* while the RS latch flips (Miller coupling of a driven node; the kit latch it replaces:
+* 0.13 V, and its stack nodes isolated and kicked to 1.376 V and -0.21 V, the decision
+* NORs' drifting over ~1 us). With ion_q = 0, every phase low and the RS latch set, at fast:
+* 130 nA with sp = sn = 0 and 136 nA at vcm (the kit-cell logic: 139 and 145 nA).
 *
 * Ports
 *   sp sn     input (summer's summing nodes), common mode near vcm
@@ -88,38 +100,97 @@ XL7 lp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XL8 ln latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XL9 xa latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XL10 xb latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the tail node too: without it lt is held only by the input pair's subthreshold current
+* while latch is low (it drifted to ~1.04 V, set by the preamp's output level); 0.5 um as
+* the others. With lt at vdd the input pair carries no current in reset
+XL11 lt latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * sp > sn: o2p > o2n, xa and lp fall: lp low = y high
 
-* ---- decision gates (kit cells), one identical inverter on each latch output ----
-XIa a lp vdd vss sg13g2_inv_1
-XIb b ln vdd vss sg13g2_inv_1
-XIab ab a vdd vss sg13g2_inv_1
-XIbb bb b vdd vss sg13g2_inv_1
+* ---- decision gates: one identical inverter on each latch output ----
+* a = NOT lp, b = NOT ln; sizes of a minimum kit inverter (0.74 / 1.12 um), the same on
+* both outputs so that they load the latch equally
+XIap a lp vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XIan a lp vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIbp b ln vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XIbn b ln vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* ab = NOT a, bb = NOT b
+XIabp ab a vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XIabn ab a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIbbp bb b vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XIbbn bb b vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 * yp = a AND NOT b = NOR(ab, b);  yn = b AND NOT a = NOR(bb, a)
-XNyp yp ab b vdd vss sg13g2_nor2_1
-XNyn yn bb a vdd vss sg13g2_nor2_1
+* NOR2 whose stack node is driven: the vdd-side PMOS and an NMOS on the same input form an
+* inverter (ypm = NOT ab), so the node is never isolated; kit nor2_1 sizes (1.12 / 0.74 um),
+* stack-node NMOS 0.3 um (it only holds the node low)
+XNyp1 ypm ab vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNyp2 ypm ab vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNyp3 yp b ypm vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNyp4 yp ab vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XNyp5 yp b vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XNyn1 ynm bb vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNyn2 ynm bb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNyn3 yn a ynm vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XNyn4 yn bb vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XNyn5 yn a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
 * ---- DAC selects: dp = ph2d AND (yp OR dp), dn = ph2d AND (yn OR dn); 0.2 pF each ----
 * The select rises with ph2d and the decision, then holds itself until ph2d falls, so the
 * DAC switch opens on ph2d's edge even if the latch is reset earlier (the clock generator
 * ends latch at clk's rise, before ph2d falls). yp and yn are never both high and each
 * select can only be set by its own, so dp and dn are never both high.
-XHp hp yp dp vdd vss sg13g2_nor2_1
-XHn hn yn dn vdd vss sg13g2_nor2_1
-* gp = NAND(NOT hp, ph2d)
-XGp gp hp ph2d vdd vss sg13g2_nand2b_2
-XGn gn hn ph2d vdd vss sg13g2_nand2b_2
-* dp, dn: inv_4 into 0.2 pF (inv_4, not _8: half the leakage when powered down)
-XDp dp gp vdd vss sg13g2_inv_4
-XDn dn gn vdd vss sg13g2_inv_4
-* complements: buffered copy of the NAND output, in parallel with dp (not behind it)
-XDpb dp_b gp vdd vss sg13g2_buf_4
-XDnb dn_b gn vdd vss sg13g2_buf_4
+* gp = NOT dp's next value = OAI21(yp, dp; ph2d): NMOS (yp || dp) in series with ph2d,
+* 1.44 um each (the decision edge: gp falls, dp rises); PMOS on ph2d 2.24 um (ph2d's fall
+* opens the switch); PMOS dp and yp in series, 0.6 um (they only hold gp high between ph2d's
+* rise and the decision). Both stack nodes are driven: gpm = NOT dp through an NMOS on dp
+* (0.3 um), gnk = vdd through a PMOS on ph2d (0.3 um) while ph2d is low
+XGp1 gp ph2d vdd vdd sg13_lv_pmos w=2.24u l=0.13u as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
+XGp2 gpm dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGp3 gp yp gpm vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGp4 gpm dp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGp5 gp yp gpk vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGp6 gp dp gpk vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGp7 gpk ph2d vss vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGp8 gpk ph2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGn1 gn ph2d vdd vdd sg13_lv_pmos w=2.24u l=0.13u as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
+XGn2 gnm dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGn3 gn yn gnm vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGn4 gnm dn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGn5 gn yn gnk vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGn6 gn dn gnk vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGn7 gnk ph2d vss vss sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XGn8 gnk ph2d vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* dp, dn = NOT gp, NOT gn into 0.2 pF: kit inv_4 sizes (4.48 / 2.96 um; not 8.96 / 5.92:
+* half the off current when powered down)
+XDpp dp gp vdd vdd sg13_lv_pmos w=4.48u l=0.13u as=1.523p ad=1.523p ps=9.64u pd=9.64u
+XDpn dp gp vss vss sg13_lv_nmos w=2.96u l=0.13u as=1.006p ad=1.006p ps=6.6u pd=6.6u
+XDnp dn gn vdd vdd sg13_lv_pmos w=4.48u l=0.13u as=1.523p ad=1.523p ps=9.64u pd=9.64u
+XDnn dn gn vss vss sg13_lv_nmos w=2.96u l=0.13u as=1.006p ad=1.006p ps=6.6u pd=6.6u
+* complements: two inverters from gp, in parallel with dp (not behind it); kit buf_4 sizes
+* (first stage 1.68 / 0.74 um, output 4.48 / 2.96 um)
+XEp1p gpi gp vdd vdd sg13_lv_pmos w=1.68u l=0.13u as=0.5712p ad=0.5712p ps=4.04u pd=4.04u
+XEp1n gpi gp vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XEp2p dp_b gpi vdd vdd sg13_lv_pmos w=4.48u l=0.13u as=1.523p ad=1.523p ps=9.64u pd=9.64u
+XEp2n dp_b gpi vss vss sg13_lv_nmos w=2.96u l=0.13u as=1.006p ad=1.006p ps=6.6u pd=6.6u
+XEn1p gni gn vdd vdd sg13_lv_pmos w=1.68u l=0.13u as=0.5712p ad=0.5712p ps=4.04u pd=4.04u
+XEn1n gni gn vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XEn2p dn_b gni vdd vdd sg13_lv_pmos w=4.48u l=0.13u as=1.523p ad=1.523p ps=9.64u pd=9.64u
+XEn2n dn_b gni vss vss sg13_lv_nmos w=2.96u l=0.13u as=1.006p ad=1.006p ps=6.6u pd=6.6u
 
 * ---- RS latch holding y: q = NOR(yn, qb), qb = NOR(yp, q) ----
-XRq q yn qb vdd vss sg13g2_nor2_1
-XRqb qb yp q vdd vss sg13g2_nor2_1
-XDo dout qb vdd vss sg13g2_inv_1
+* kit nor2_1 sizes; each stack node driven as in yp (qm = NOT yn, qbm = NOT yp)
+XRq1 qm yn vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XRq2 qm yn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRq3 q qb qm vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XRq4 q yn vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XRq5 q qb vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XRqb1 qbm yp vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XRqb2 qbm yp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRqb3 qb q qbm vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XRqb4 qb yp vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XRqb5 qb q vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* dout = NOT qb: kit inv_1 sizes
+XOp dout qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XOn dout qb vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
 * estimated wire loads on the latch outputs (short, but they set the regeneration)
 Cwlp lp vss 1f

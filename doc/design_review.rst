@@ -124,3 +124,79 @@ pass falsely; C minor), the fix or the reason for none, and the test or run that
      - B
      - The ``pd`` bench uses the sequencer's synthesised kit-gate netlist on the same supply.
      - Row pd_current.
+
+Review of the first cut
+-----------------------
+
+Faults found by reading the first cut's netlists and benches and by short runs of them at one
+corner each (C1-C8). Same columns and severities as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 4 30 23
+
+   * - #
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - C1
+     - The bootstrapped Cs input switch never closed: at ph1d's rise the NMOS that had to pull
+       the top-plate PMOS's gate down took it to the bottom plate, which floated and was charged
+       up by the same fight. The boosted gate stayed near 0 V; Cs delivered y[n-1] - y[n]
+       instead of x - y, and the input reached the loop only through the summer.
+     - A
+     - ``cells/resswitch.spice``: that gate is pulled to vss by an NMOS on ph1d through a series
+       NMOS whose gate is at vdd; the keeper that holds it at the top plate while off is weak
+       (0.3 um / 0.5 um). The boosted gate sits about 0.9 vdd above the input, never more than
+       vdd.
+     - ``step`` bench, project rows step_kick (one clock of a known x moves r by k1 x within
+       1 %) and step_track (csl follows inp within 1e-4 FS at ph1d's fall), every corner.
+   * - C2
+     - The trim bench's guard (r moved) could not fail: charge injection alone moved r, so it
+       passed while the kick never arrived.
+     - B
+     - ``measure/trim.py`` checks the kick's second difference against k1 x 0.05 FS at every
+       code.
+     - ``trim`` bench, every corner; ``tests/test_trim.py`` (a missing or halved kick fails).
+   * - C3
+     - The trim could not bring eps into its window at slow (codes 0 and 15: 2.0e-3 and
+       4.66e-3), measured with C1's dead switch.
+     - A
+     - To be remeasured with C1 fixed; the row trim_monotonic and eps per code are printed at
+       every corner.
+     - ``trim`` bench at slow; listed in ``signoff/pending`` until met.
+   * - C4
+     - At 3.2 FS units each ph1 recharges about 17 pF per side; the legs deliver 5.03 of
+       5.25 pC at tt and 5.39 of 5.77 pC at slow (computed).
+     - B
+     - Not built yet: a transient of the hold network at r = 3.2 FS units at slow and fast.
+     - Listed in ``signoff/pending``.
+   * - C5
+     - The OTA's flicker noise, not kT/C, sets the SNDR: unchopped ceiling 67-68 dB.
+     - A
+     - The fs/2 chopper is required; a ``noise`` bench is to print the in-band estimate and
+       its split at every corner.
+     - Listed in ``signoff/pending`` (chopper, noise bench).
+   * - C6
+     - The ota bench closed its switches with 200 Ohm resistors and fed ideal bias currents.
+     - C
+     - The phase networks use the kit's switches held on by DC gate levels and the bias cell.
+     - ``ota`` bench, every corner.
+   * - C7
+     - Documents claimed more than the runs showed: Cx called bootstrapped (it is a plain
+       transmission gate), the input switch called 150 Ohm while it never turned on, DC
+       conversion claimed from a 20-clock window.
+     - C
+     - The datasheet, the interfaces table and the README say what the runs show; conversion
+       is claimed from the ramp runs only.
+     - The documents, against the runs they name.
+   * - C8
+     - Every whole-modulator transient stopped on "timestep too small": Newton diverged to NaN
+       on the kit's PSP devices (no voltage limiting), starting mostly at the dead bootstrap's
+       floating nodes, then at the leg and latch drivers.
+     - A
+     - C1 first; no floating or weakly held switched node (the OTA's leg sources, the clock
+       generator's latches and timers); tolerances and integration method chosen by
+       measurement.
+     - ``ramp`` bench at every corner and sample, its run time printed.

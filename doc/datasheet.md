@@ -22,7 +22,7 @@ extracted layout: neither exists yet.
 
 | pin | dir | what |
 |---|---|---|
-| inp, inn | in | differential input, sampled by bootstrapped switches onto 2 pF (Cs) and 70 fF (Cx) per side |
+| inp, inn | in | differential input, sampled onto 2 pF (Cs, the resonator's input, through a bootstrapped NMOS switch) and 70 fF (Cx, the summer's feedforward, through a plain transmission gate: its errors enter ahead of the quantizer and are shaped by the loop) per side |
 | vrefp, vrefn, vcm | in | references; each sees switched capacitance (Cs = 2 pF per side on the DAC) |
 | clk | in | 2.56 MHz |
 | en | in | high: run; low: power down at once, no clock edge needed |

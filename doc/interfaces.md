@@ -54,7 +54,7 @@ complements high).
 
 | net | from | to | what |
 |---|---|---|---|
-| inp, inn | top | resswitch, summer | the input (bootstrapped switches onto Cs and Cx) |
+| inp, inn | top | resswitch, summer | the input (a bootstrapped NMOS switch onto Cs, a transmission gate onto Cx) |
 | vgp, vgn | resswitch | ota vin, vip | the OTA's virtual ground (vop - von = A (vip - vin): vgp on vin, vgn on vip) |
 | rp, rn | ota vop, von (and its CMFB sense pins vsp, vsn) | resswitch, summer | the resonator state r |
 | sp, sn | summer | quantizer | the quantizer input v = x + c r[n] + d r[n-1] |
