@@ -52,16 +52,18 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 * (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
 * only add to the power-down current.
 .option reltol=1e-3 rshunt=1e10 gmin=1e-10
-* Maximum step 1 ns: the phases' edges are made inside clkgen (RC timers and the non-overlap
-* delays), so ngspice sets no breakpoint at them; with a larger step one Newton solve spanned
-* the legs' edge at the end of their window and diverged on the kit's PSP devices, which stopped
-* the run on "timestep too small" (doc/notes/sim-internal-edges.md). A smaller step only adds
-* time points.
-.tran 10n 30u 0 1n
+* The 1 ns maximum step of the ramp deck is not used here: at fast this deck stopped at the
+* same instant (1.5728 us, 0.3 ns after a bench clock edge) with and without it.
+.tran 10n 30u
 .control
 set num_threads=1
 save i(vdd) v(clk) v(en)
 run
+* a run counts only if its transient reached 30 us: a stopped run prints no figure
+let e1 = time[length(time)-1]
+set e1v = "$&e1"
+let i1 = 0
+let c1 = 0
 meas tran i1 avg i(vdd) from=25u to=30u
 meas tran c1 find v(clk) at=20u
 * the first run's measures leave with its plot: carry them in variables
@@ -73,16 +75,24 @@ alterparam tstop=5.40u
 alterparam hold=0
 reset
 run
+let e2 = time[length(time)-1]
+let i2 = 0
+let c2 = 0
 meas tran i2 avg i(vdd) from=25u to=30u
 meas tran c2 find v(clk) at=20u
+let e1 = $e1v
 let i_high_ua = $ihv
 let c1 = $c1v
 let i_low_ua = -i2*1e6
-let i_ua = max(i_high_ua, i_low_ua)
-echo "i_high_ua = $&i_high_ua"
-echo "i_low_ua = $&i_low_ua"
-echo "clk_held_high_v = $&c1"
-echo "clk_held_low_v = $&c2"
-echo "i_ua = $&i_ua"
+if (e1 ge 29.99e-6) & (e2 ge 29.99e-6)
+  let i_ua = max(i_high_ua, i_low_ua)
+  echo "i_high_ua = $&i_high_ua"
+  echo "i_low_ua = $&i_low_ua"
+  echo "clk_held_high_v = $&c1"
+  echo "clk_held_low_v = $&c2"
+  echo "i_ua = $&i_ua"
+else
+  echo "pd: a transient stopped before 30 us (clk high: $&e1 s, clk low: $&e2 s): no figure"
+end
 .endc
 .end

@@ -109,10 +109,7 @@ XRES inp inn vrefp vrefn vcm vcmi rp rn ion iop
 * the summer's load on r (Cc and one Cd half, 0.87 pF per side, to vcm)
 XCLP rp vcm cap_cmim w=24.1u l=24.1u
 XCLN rn vcm cap_cmim w=24.1u l=24.1u
-* Maximum step 1 ns, as in the whole-modulator decks (doc/notes/sim-internal-edges.md): without
-* it this deck stopped on "timestep too small" at 116.7 us at slow, as those decks did at the
-* OTA legs' edges. A smaller step only adds time points.
-.tran 10n {ts0+16*seg} 0 1n
+.tran 10n {ts0+16*seg}
 .control
 set num_threads=1
 set wr_singlescale

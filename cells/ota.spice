@@ -61,17 +61,18 @@
 *   41.1 uA legs on, 4.65 / 4.36 / 4.81 uA legs off; supply current (vdd pin and ion)
 *   86.4 / 81.9 / 89.1 uA legs off, 178.3 / 169.8 / 183.1 uA legs on, 124.0 / 117.9 /
 *   127.6 uA average at the legs' duty (160 ns of 390.6 ns).
-*   Hold-phase transient (the OTA in its hold network with kit switches on clock phases,
-*   r = +-0.3 V per side, 10 clocks, plain ngspice, reltol 1e-3, gear): runs through at every
-*   corner; ion/iop move at most 1.2 / 3.1 mV (tt), 1.2 / 2.8 mV (slow), 1.0 / 2.6 mV (fast)
-*   within 30 ns of any phase or leg edge (the first cut: 17.5 / 15.4 mV at tt); 117.6 uA
+*   Hold-phase transient (a scratch deck described in the design note named above: the OTA
+*   in its hold network with kit switches on clock phases, r = +-0.3 V per side, 10 clocks,
+*   plain ngspice, reltol 1e-3, gear): runs through at every
+*   corner; ion/iop move at most 1.2 / 3.1 mV (tt), 1.3 / 2.8 mV (slow), 1.2 / 2.6 mV (fast)
+*   within 30 ns of each leg edge (the first cut: 17.5 / 15.4 mV at tt); 117.6 uA
 *   average supply current at tt (the first cut 115.9 uA in the same run).
 
 .subckt ota vip vin vop von vsp vsn vcm ion iop ph1 ph1_b ph2 ph2_b leg leg_b vdd vss
 
 * ---- bias: diodes for the two input currents, cascode gate biases ----
-* ion diode: 2 NMOS units (5 uA); its gate vbn = node ion feeds the leg sinks and the
-* vbpc branch, and is the CMFB reference for the sinks' gate.
+* ion diode: 2 NMOS units (5 uA); its gate vbn = node ion feeds the leg sinks (through
+* vbln) and the vbpc branch, and is the CMFB reference for the sinks' gate.
 XMNB  ion ion vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3p ad=3p ps=10u pd=10u
 * iop diode: 2 PMOS units (5 uA); its gate vbp = node iop feeds all PMOS current sources.
 XMPB  iop iop vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=3.75p ad=3.75p ps=12.5u pd=12.5u
@@ -84,8 +85,8 @@ XCDN  ion vss cap_cmim w=36.5u l=36.5u
 * 260 Ohm; no DC current flows, so the legs mirror exactly as before) with 1 pF to the rail
 * (25.8u x 25.8u; with the legs' own gates ~2.5 pF, tau ~250 ns). At each leg edge the legs'
 * drains swing by up to 0.5 V and move their gates' charge by some 50-70 fC: straight on
-* ion/iop that kicked them by 9-20 mV (hold transient, tt, legs drain-switched but unfiltered);
-* through this filter ion/iop stay within 1.3 mV / 3.1 mV (see the end of this header).
+* ion/iop that kicked them by 8.5-20 mV (hold transient, tt, legs drain-switched but unfiltered);
+* through this filter ion/iop stay within 1.3 mV / 3.1 mV at every corner (end of this header).
 XRLP  iop vblp vss rppd w=0.5u l=192u b=0
 XCLP  vblp vdd cap_cmim w=25.8u l=25.8u
 XRLN  ion vbln vss rppd w=0.5u l=192u b=0

@@ -7,7 +7,7 @@ tt (below) nlsp drifted between 0.03 and 0.23 V and tls, tpsp between 0.97 and 1
 off, and each leg edge slammed them to the rail. Instrumented whole-modulator runs had found
 failed Newton steps starting at these nodes at the legs' edges (design review C6, C8). The same
 edges kicked the bias lines: ion and iop moved by 13-17.5 mV / 10.5-15.4 mV within 30 ns of
-each edge at tt (up to 19.5 / 16.7 mV at fast), with 2 pF of decoupling.
+each leg edge at tt (up to 19.5 / 16.7 mV at fast), with 2 pF of decoupling.
 
 Cause: a switch at the source of a current source leaves the node between them with no DC
 path while the switch is open, and the legs' gate-source capacitance couples the source's
@@ -19,7 +19,7 @@ Fix (cells/ota.spice):
   the top legs). While off, the leg sits in triode at Vds = 0 with its gate biased and holds
   its drain node at the rail through its channel (nlsp 0 to 10 mV, tls and tpsp within 40 mV
   of vdd while off, same run). A drop across a drain switch only eats headroom instead of
-  cutting a weak-inversion current, so the switches are a sixth to a quarter of the old ones.
+  cutting a weak-inversion current, so the switches are a half to a quarter of the old widths.
 - The legs' gates sit on their own lines vblp, vbln: copies of iop, ion through 100 kOhm
   rppd with 1 pF to the rail, plus 58 fF from leg onto vblp and 38 fF from leg_b onto vbln that
   return the charge the drains' swing moves on the legs' gates.
@@ -30,7 +30,7 @@ switch of the next phase closes.
 Failures on the way (hold-phase transient at tt unless said):
 1. Drain switches with the leg gates straight on ion/iop: the drains' swing (up to 0.5 V)
    kicked ion/iop by 8.5-11.7 mV and 15.5-20 mV, in the opposite sense to the first cut's
-   kicks. Fix: the RC-filtered leg lines (ion/iop then at most 1.4 / 3.5 mV).
+   kicks. Fix: the RC-filtered leg lines (ion/iop then at most 1.4 / 3.6 mV).
 2. Filtered leg lines alone: the lines moved 30-35 mV (vblp) and 15-18 mV (vbln) at each edge,
    towards more current while on; average supply current 134.5 uA against 115.9 uA in the
    first cut. Fix: the compensation capacitors (117.8 uA; lines within a few mV). Those
@@ -44,9 +44,9 @@ Figures, before (first cut) and after, same decks:
 
 | figure | run | first cut | now |
 |---|---|---|---|
-| ion / iop peak move within 30 ns of a phase or leg edge, mV | hold transient tt | 17.5 / 15.4 | 1.2 / 3.1 |
-| same | hold transient slow | 13.3 / 13.4 | 1.2 / 2.8 |
-| same | hold transient fast | 19.5 / 16.7 | 1.0 / 2.6 |
+| ion / iop peak move within 30 ns of a leg edge (two coincide with ph1's and ph2's rise), mV | hold transient tt | 17.5 / 15.4 | 1.2 / 3.1 |
+| same | hold transient slow | 13.3 / 13.4 | 1.3 / 2.8 |
+| same | hold transient fast | 19.5 / 16.7 | 1.2 / 2.6 |
 | ion / iop at the legs' falling edges only, mV | hold transient tt | 16.3 / 10.8 | 0.6 / 0.7 |
 | run time, s (accepted / rejected time points) | hold transient tt | 10.6 (4262 / 468) | 10.7 (4214 / 426) |
 | average supply current, uA | hold transient tt | 115.9 | 117.6 |
@@ -58,9 +58,10 @@ Figures, before (first cut) and after, same decks:
 | gain_db | ota bench tt / slow / fast | 81.34 / 83.83 / 77.48 | 81.35 / 83.83 / 77.51 |
 | pm_cm_deg | ota bench tt / slow / fast | 61.9 / 67.2 / 62.7 | 66.1 / 70.4 / 68.5 |
 
-Runs: "ota bench" is benches/ota.sp as now (bias cell, kit switches), the first cut's figures
-from plain ngspice on the same bench decks with the first-cut cell, the new ones from
-`signoff sim signoff/munsdm.toml ota --corner tt,slow,fast`. "Hold transient" is a scratch
+Runs: "ota bench" is benches/ota.sp as now (bias cell, kit switches). The new cell's figures
+are from `signoff sim signoff/munsdm.toml ota --corner tt,slow,fast`; the first cut's from the
+same bench with the first-cut cell (tt through signoff sim, slow and fast in plain ngspice on
+the decks that signoff generated, with the first-cut cell in place of the new one). "Hold transient" is a scratch
 deck, not a project bench: the OTA alone in its hold network (CI in feedback; Ch1, Ch2, the
 summer's Cc and Cd through kit switches sized as in the resonator and summer, sampling r in
 ph1 and reset to vcm / vcmi in ph2), bias from the bias cell, ph1, ph1d, ph2, ph2d and leg,

@@ -16,9 +16,19 @@ it starts far from the answer, the kit's PSP devices (no voltage limiting) diver
 ngspice 45 retries from that iterate (known tool behaviour, design review C8), so the step is
 cut until it is too small.
 
-Fix: the decks of the whole modulator (ramp, pd, step) and the trim deck limit the step to 1 ns
-(`.tran ... 0 1n`), which keeps every internal edge within a few steps. This only adds time
-points: it cannot make the answer less accurate, unlike the options that speed the run up by
-loosening it (xtrtol, trapezoidal integration), which changed the bitstream. First result: the
-slow ramp that had stopped at 11.9 us ran past 15 us with it (scratch copy, signoff sim); the
-sign-off run gives the rest.
+Fix: the ramp and step decks limit the step to 1 ns (`.tran ... 0 1n`), which keeps every
+internal edge within a few steps. This only adds time points: it cannot make the answer less
+accurate, unlike the options that speed the run up by loosening it (xtrtol, trapezoidal
+integration), which changed the bitstream. The slow ramp that had stopped at 11.9 us ran past
+15 us with it (scratch copy, signoff sim).
+
+Not explained by this: the power-down deck at fast stopped at 1.5728 us (0.3 ns after a bench
+clock edge, where ngspice does set a breakpoint) with and without the 1 ns step, and the trim
+deck (bench phase sources) stopped at 116.7 us at slow; neither deck uses it.
+
+Cost, open: with the 1 ns step the ramp runs at about 1.7 us of simulated time per minute on one
+thread (sign-off run of the committed circuits, tt, 20 us in 12 min with eight runs sharing the
+machine's eight cores), about 100 min for its 163 us, over the 20 min aimed at. Next: set the
+small step only where the internal edges fall (they come at fixed delays after the bench
+clock's edges), and look for the remaining device cost (the reworked clkgen costs about 1.7
+times the old one in a run of clkgen alone).
