@@ -59,7 +59,10 @@ XLD2 valid_h valid vdd vss sg13g2_inv_1
 * (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
 * only add to the power-down current.
 .option reltol=1e-3 rshunt=1e10 gmin=1e-10
-.tran 10n 24.5u 0 10n uic
+* Maximum step 1 ns, as in the ramp and step decks (doc/notes/sim-internal-edges.md): with 10 ns
+* this deck stopped on "timestep too small" at 17.4 us (tt) and 4.84 us (slow) once clkgen and
+* the OTA legs were reworked.
+.tran 10n 24.5u 0 1n uic
 .control
 set num_threads=1
 save v(valid) v(en) v(xcore.rp) v(xcore.rn) i(van) i(vap) i(vaq)

@@ -196,7 +196,10 @@ corner each (C1-C8). Same columns and severities as above.
        on the kit's PSP devices (no voltage limiting), starting mostly at the dead bootstrap's
        floating nodes, then at the leg and latch drivers.
      - A
-     - C1 first; no floating or weakly held switched node (the OTA's leg sources, the clock
-       generator's latches and timers); tolerances and integration method chosen by
-       measurement.
+     - C1 first; no floating or weakly held switched node (the OTA's legs switched in their
+       drains, the clock generator's latches and timers static, the quantizer's stack nodes
+       driven); the ramp and step decks limit the step to 1 ns, since the stops fell on edges
+       that clkgen makes inside the circuit, where ngspice sets no breakpoint. Options that
+       loosen the solution (xtrtol, trapezoidal) changed the bitstream and are not used. With
+       the small step a ramp takes about 100 min on one thread: open.
      - ``ramp`` bench at every corner and sample, its run time printed.

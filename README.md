@@ -7,15 +7,19 @@ single-amplifier resonator: one OTA carries z^-1 / (1 + a z^-1 + z^-2), with a a
 -2 and a 4-bit capacitor trim on a. The input is fed forward into a passive switched-capacitor
 summer ahead of the quantizer (STF = 1), so the OTA sees only shaped quantization noise.
 
-**Status: first cut on transistors (schematic), main row not yet met.** Every analog block
-exists as a hand-written SPICE subcircuit, and the whole modulator runs in ngspice with its
-sequencer in Icarus: in scratch runs at tt it converts a DC input correctly. But every ramp
-transient of the sign-off stops on ngspice's "timestep too small" at an edge of the OTA's output
-legs, 4 to 137 us into its 163 us, so the ramp rows (ramp_tt, ramp, ramp_mismatch) and power
-have no figure yet (`doc/notes/sim-timestep-too-small.md`). The OTA rows, start-up, the wake
-time and the integrator reset are met on the schematic at every corner. The model, the logic
-bench, the flow, the layout and the planted faults are not built yet; they and every unmet
-figure are listed in `signoff/pending`.
+**Status: first cut on transistors (schematic); the loop converts, the main row has no figure
+yet.** Every analog block exists as a hand-written SPICE subcircuit, and the whole modulator
+runs in ngspice with its sequencer in Icarus. The input switch of the first cut never closed
+(design review C1); mended, the loop tracks the ramp: a run at tt (before the OTA's legs and
+clkgen were reworked to leave no node floating) held sinc3(dout) within
+0.081 % FS of the filtered input up to 150.9 us of its 163 us, where ngspice stopped on
+"timestep too small" at an edge that clkgen makes inside the circuit (signoff sim, schematic,
+`doc/notes/sim-internal-edges.md`). With a 1 ns maximum step the runs pass those edges, but a
+ramp then needs about 100 min on one thread, beyond the 60-min time-out that keeps the
+sign-off inside CI's time; so ramp_tt, ramp, ramp_mismatch and power have no figure yet. The
+step bench (one clock of known input reaches the resonator through Cs) and the OTA rows are
+met on the schematic; the rest, and everything not built yet (model, logic bench, flow, layout,
+chopper, noise bench, planted faults), stands with its reason in `signoff/pending`.
 
 ## Block diagram
 
@@ -87,8 +91,8 @@ Two commands, on a machine with the EDA image (ngspice 45, Icarus, Yosys, the IH
 in `$PDK_ROOT`, and `signoff`):
 
 - `make` builds the sequencer and runs the main job: the whole modulator on transistors at
-  typical under the ramp (`signoff sim signoff/munsdm.toml ramp --corner tt`), printing its
-  figures.
+  typical under the ramp (`signoff sim signoff/munsdm.toml ramp --corner tt --samples 0`),
+  printing how far the transient has got every 20 s and its figures at the end.
 - `make test` runs the measurement code's tests (`pytest`) and the whole sign-off
   (`signoff run signoff/munsdm.toml`).
 

@@ -16,11 +16,13 @@ it starts far from the answer, the kit's PSP devices (no voltage limiting) diver
 ngspice 45 retries from that iterate (known tool behaviour, design review C8), so the step is
 cut until it is too small.
 
-Fix: the ramp and step decks limit the step to 1 ns (`.tran ... 0 1n`), which keeps every
+Fix: the ramp, step and wake decks limit the step to 1 ns (`.tran ... 0 1n`), which keeps every
 internal edge within a few steps. This only adds time points: it cannot make the answer less
 accurate, unlike the options that speed the run up by loosening it (xtrtol, trapezoidal
 integration), which changed the bitstream. The slow ramp that had stopped at 11.9 us ran past
-15 us with it (scratch copy, signoff sim).
+15 us with it (scratch copy, signoff sim); the wake deck, which had stopped at 17.4 us (tt) and
+4.84 us (slow) with a 10 ns maximum step, ran through at tt, slow and fast with it (signoff sim
+wake --corner tt,slow,fast, schematic).
 
 Not explained by this: the power-down deck at fast stopped at 1.5728 us (0.3 ns after a bench
 clock edge, where ngspice does set a breakpoint) with and without the 1 ns step, and the trim
