@@ -44,23 +44,25 @@ netlist). Figures printed by the benches without a row, from the same run:
 
 | bench figure (no row) | tt | slow | fast |
 |---|---|---|---|
-| OTA output swing per side where incremental gain falls to 60 dB, V (`ota.swing_v`) | 0.417 | 0.372 | 0.456 |
-| OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 39.4 / 4.6 | 37.9 / 4.4 | 40.5 / 4.9 |
-| OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.38 | 6.04 | 5.05 |
+| OTA output swing per side where incremental gain falls to 60 dB, V (`ota.swing_v`) | 0.416 | 0.372 | 0.457 |
+| OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 40.4 / 4.6 | 38.8 / 4.4 | 41.1 / 4.8 |
+| OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.40 | 6.44 | 5.04 |
 | OTA input gm, mS (`ota.gm_ms`; plan: >= 0.8) | 0.83 | 1.01 | 0.71 |
-| OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 122.6 | 116.9 | 126.7 |
-| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4) | 7.9e-4 | 3.6e-3 | 9.9e-4 |
-| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 2.55e-4 | 1.78e-4 | 2.82e-4 |
+| OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 124.0 | 117.9 | 127.6 |
+| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4) | 4.4e-4 | no figure (the deck stops) | 6.2e-4 |
+| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 2.63e-4 | no figure | 2.52e-4 |
 | bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 5.00, 4.98, 2.00 |
-| bias own current, uA (`startup.i_bias_ua`) | 8.19 | 8.01 | 8.33 |
-| bias off current, nA (`startup.i_off_na`) | 9.2 | 0.26 | 44.3 |
-| vcmi, V (`startup.vcmi_v`) | 0.299 | 0.297 | 0.299 |
+| bias own current, uA (`startup.i_bias_ua`) | 10.58 | 9.93 | 11.15 |
+| bias off current, nA (`startup.i_off_na`) | 9.3 | 0.26 | 45.1 |
+| vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.300 |
 
-Not measured by the sign-off run: the ramp's err_pct and power (every ramp transient stopped on
-"timestep too small", see `signoff/pending`) and the power-down current (its deck stopped too).
-From scratch runs, plain ngspice at tt on the schematic, not a sign-off: the loop with a DC input
-of 0.25 FS gave a bitstream mean of 0.25 after valid, and the supply power of the running loop
-was 175 to 190 uW.
+Not measured by the sign-off run: the ramp's err_pct and power (with its 1 ns maximum step a
+ramp run needs about 100 min on one thread, over the bench's 60-min time-out), the power-down
+current (its deck stops at fast) and the trim at slow (its deck stops), see `signoff/pending`.
+From runs outside the sign-off, through signoff sim on the schematic at tt: the whole modulator
+with the mended input switch (before the OTA-leg and clkgen reworks) held sinc3(dout) within
+0.081 % FS of the filtered ramp up to 150.9 us, where that run stopped; a 30 us copy of the
+ramp bench drew 185.5 uW from 10 to 30 us with -0.5 FS in.
 
 ## Area
 
