@@ -18,6 +18,8 @@ import sys
 
 import numpy as np
 
+from measure import fail
+
 FS_V = 0.8            # full scale, V peak differential
 SINC_LEN = 32         # sinc3 decimation length
 SINC_ORDER = 3
@@ -67,7 +69,7 @@ def read_wrdata(path, names):
     """Read an ngspice `wrdata` file holding the vectors `names` (one time column each, or one
     shared time column with `set wr_singlescale`). Returns (time, {name: values})."""
     if not os.path.isfile(path):
-        raise RampError(f"{path}: no such file (did the ramp deck run to its end?)")
+        raise RampError(f"{path}: no such file (did the deck run to its end?)")
     rows = []
     with open(path) as f:
         for lineno, line in enumerate(f, 1):
@@ -157,9 +159,7 @@ def main(argv=None):
             raise RampError(f"valid rose {start - n_valid} clocks before the ramp, fewer than the pre-roll of {args.preroll_clocks}")
         err = ramp_error_pct(y, x, start, end)
     except RampError as e:
-        print(f"ramp: error: {e}", file=sys.stderr)
-        print(f"ramp: error: {e}")
-        return 2
+        return fail("ramp", e)
     print(f"err_pct = {err:.4f}")
     print(f"ramp_samples = {x.size}")
     run_s = run_seconds(os.path.dirname(os.path.abspath(path)))

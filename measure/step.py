@@ -24,6 +24,8 @@ import sys
 
 import numpy as np
 
+from measure import fail
+
 from measure.ramp import RampError, edges, read_wrdata
 from measure.trim import FS_V, TrimError, k1_drawn, kick
 
@@ -96,9 +98,7 @@ def main(argv=None):
             raise StepError(str(e))
         kick_err_pct, track_err, d = step_figures(t, cols, vdd, k1)
     except StepError as e:
-        print(f"step: error: {e}", file=sys.stderr)
-        print(f"step: error: {e}")
-        return 2
+        return fail("step", e)
     print(f"k1 = {d['k1']:.5f}")
     print(f"dx_v = {d['dx_v']:.5f}")
     print(f"kick_v = {d['kick_v']:.6f}")

@@ -26,6 +26,8 @@ import sys
 
 import numpy as np
 
+from measure import fail
+
 from measure.ramp import RampError, edges, read_wrdata
 
 
@@ -187,9 +189,7 @@ def main(argv=None):
             except TrimError as e:
                 raise TrimError(f"code {k}: {e}")
     except TrimError as e:
-        print(f"trim: error: {e}", file=sys.stderr)
-        print(f"trim: error: {e}")
-        return 2
+        return fail("trim", e)
     for k, e in enumerate(eps):
         print(f"eps_{k:02d} = {e:.6e}")
     print(f"da_per_code = {(eps[-1] - eps[0]) / (args.codes - 1):.4e}")
