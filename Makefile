@@ -3,6 +3,7 @@
 #                 printing its progress while it runs and its figures at the end
 #   make test     the measurement code's tests, then the whole sign-off (signoff run)
 #   make rtl      the sequencer: Icarus image for d_cosim, and its kit-gate netlist
+#   make layout   the drawn blocks (layout/Makefile: Magic scripts, GDS under build/layout/)
 #   make bench B=name [C=corner]   one bench at one corner while designing
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -11,7 +12,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 C ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl test pytest signoff bench clean
+.PHONY: all rtl layout test pytest signoff bench clean
 # The main job runs the tt ramp alone (no mismatch samples) in the background and prints how far
 # its transient has got (the progress line that the benches' sequencer prints every 13 clocks,
 # benches/seq_bench.sv), then the bench's figures.
@@ -45,13 +46,18 @@ build/rtl/munsdm_seq.json: rtl/munsdm_seq.sv flow/seq_synth.tcl
 build/rtl/munsdm_seq_gates.spice: build/rtl/munsdm_seq.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< munsdm_seq $(KIT_SPICE) $@
 
+layout:
+	$(MAKE) -f layout/Makefile layout
+
 test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# the drawn blocks alone (DRC, LVS, extraction, their rows, the planted layout fault), then the
+# whole macro; each runs, and any failing fails
+signoff: rtl layout
+	rc=0; for c in signoff/rescap.toml signoff/ota.toml $(CONFIG); do signoff run $$c || rc=1; done; exit $$rc
 
 bench: rtl
 	signoff sim $(CONFIG) $(B) --corner $(C)

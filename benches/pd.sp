@@ -4,13 +4,13 @@
 * munsdm_seq_gates.spice from `make rtl`), all on the one supply vdd whose current is the figure.
 * en rises at 0.2 us; en falls in a half-period of the clock, and the clock stops in that same
 * half-period (a kit mux holds it): run 1 with clk high (en falls at 5.15 us, clock held high
-* from 5.20 us), run 2 with clk low (en falls at 5.35 us, clock held low from 5.40 us). No clock
+* from 5.09 us), run 2 with clk low (en falls at 5.35 us, clock held low from 5.28 us). No clock
 * edge follows en's fall, so only en itself can power the macro down. i_ua is the larger of the
 * two mean currents from 25 to 30 us (a transient, not an operating point).
 .include $ROOT/cells/resonator.spice
 .include $ROOT/cells/munsdm.spice
 .include $ROOT/build/rtl/munsdm_seq_gates.spice
-.param fs_v=0.8 toff=5.15u tstop=5.20u hold=1
+.param fs_v=0.8 toff=5.15u hold=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * bench-side supply of the clock source's gates (not the macro's current)
@@ -30,12 +30,21 @@ Vinp inp_s 0 {vdd/2+0.1*fs_v}
 Vinn inn_s 0 {vdd/2-0.1*fs_v}
 Rinp inp_s inp 100
 Rinn inn_s inn 100
-* clock: a 2.56 MHz pulse through a kit mux that selects the held level from tstop on
-Vclkp clk_p 0 pulse(0 {vdd} 10n 1n 1n 194.3125n 390.625n)
-Vhold clk_h 0 {hold*vdd}
-Vsel sel 0 pwl(0 0 {tstop} 0 {tstop+1n} {vdd})
-XCM clk_m clk_p clk_h sel vddb vss sg13g2_mux2_1
-Rclk clk_m clk 200
+* clock: 2.56 MHz with 1 ns edges from the bench source itself, 14 cycles, then held: the
+* fall that ends the 14th high half (5.283 us) goes to hold x vdd, so with hold = 1 the clock
+* stays high from that half on and with hold = 0 it stays low from the next (no rise at
+* 5.479 us); through 200 Ohm
+Vclks clk_s 0 pwl(0 0 10.0000n 0 11.0000n {vdd} 205.3125n {vdd} 206.3125n 0 400.6250n 0 
++ 401.6250n {vdd} 595.9375n {vdd} 596.9375n 0 791.2500n 0 792.2500n {vdd} 986.5625n {vdd} 
++ 987.5625n 0 1181.8750n 0 1182.8750n {vdd} 1377.1875n {vdd} 1378.1875n 0 1572.5000n 0 
++ 1573.5000n {vdd} 1767.8125n {vdd} 1768.8125n 0 1963.1250n 0 1964.1250n {vdd} 2158.4375n {vdd} 
++ 2159.4375n 0 2353.7500n 0 2354.7500n {vdd} 2549.0625n {vdd} 2550.0625n 0 2744.3750n 0 
++ 2745.3750n {vdd} 2939.6875n {vdd} 2940.6875n 0 3135.0000n 0 3136.0000n {vdd} 3330.3125n {vdd} 
++ 3331.3125n 0 3525.6250n 0 3526.6250n {vdd} 3720.9375n {vdd} 3721.9375n 0 3916.2500n 0 
++ 3917.2500n {vdd} 4111.5625n {vdd} 4112.5625n 0 4306.8750n 0 4307.8750n {vdd} 4502.1875n {vdd} 
++ 4503.1875n 0 4697.5000n 0 4698.5000n {vdd} 4892.8125n {vdd} 4893.8125n 0 5088.1250n 0 
++ 5089.1250n {vdd} 5283.4375n {vdd} 5284.4375n {hold*vdd} 30u {hold*vdd})
+Rclk clk_s clk 200
 Ven en_s 0 pwl(0 0 0.2u 0 0.201u {vdd} {toff} {vdd} {toff+1n} 0)
 Ren en_s en 1k
 Rt3 trim3 vdd 1k
@@ -51,9 +60,12 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 * them the deck stopped on "timestep too small" at the OTA legs' edges
 * (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
 * only add to the power-down current.
-.option reltol=1e-3 rshunt=1e10 gmin=1e-10
-* The 1 ns maximum step of the ramp deck is not used here: at fast this deck stopped at the
-* same instant (1.5728 us, 0.3 ns after a bench clock edge) with and without it.
+.option klu reltol=1e-3 rshunt=1e10 gmin=1e-10
+* KLU, as in the ramp deck. This deck stopped on "timestep too small" (trouble at vcm) with the
+* sparse solver: at fast at 1.57 us (clock from a pulse through a kit mux, with and without a
+* 1 ns maximum step), and at 0.60 us with KLU and that clock; with the clock made by the source
+* itself at 0.90 us with the sparse solver in both runs. With this clock and KLU both runs reach
+* 30 us (signoff sim pd, fast; doc/notes/pd-deck-stops.md).
 .tran 10n 30u
 .control
 set num_threads=1
@@ -71,7 +83,6 @@ let ih = -i1*1e6
 set ihv = "$&ih"
 set c1v = "$&c1"
 alterparam toff=5.35u
-alterparam tstop=5.40u
 alterparam hold=0
 reset
 run

@@ -1,4 +1,4 @@
-startup: bias reference start-up from a supply ramp, settled currents against a live-state operating point, vcmi under the switched plates
+startup: bias reference start-up from a supply ramp and from en with the supply up, settled currents against a live-state operating point, vcmi under the switched plates
 * The bias cell alone, loaded by stand-ins of its consumers:
 *   ion_ota -> diode-connected NMOS (the OTA's current input), ion_q -> diode-connected NMOS
 *   (the quantizer's), iop_ota <- diode-connected PMOS (the OTA's), vcmi -> 0.2 pF of wiring
@@ -12,10 +12,22 @@ startup: bias reference start-up from a supply ramp, settled currents against a 
 *    by kit gates). At 16 us the inverter's input is driven high through 1 kOhm, en falls, and
 *    the supply current with en low is read from 19 to 21 us (both switches open, as clkgen
 *    leaves them with en low).
+* 3. the wake as the macro sees it: a second bias cell (XB2, its own supply and consumer
+*    stand-ins) whose supply is up from the start while en is low; the operating point (not
+*    uic) puts it in its off state, and en rises at 1 us (a kit inverter's output, its input
+*    falling through 1 kOhm with a 1 ns edge), so the reference must start from en alone. A
+*    supply ramp starts the loops by itself through the devices' capacitances (a copy of the
+*    cell without its kick devices started from the ramp at every corner), so the ramp alone
+*    cannot show that the start-up works; this case can.
 * Figures:
-*   settle_us   from vdd at its final value (1 us) until every delivered current stays within
-*               1 % of its settled value (mean over 8.5..8.9 us); 999 if any settled current is
-*               more than 25 % from its design value, or the design point itself is not live
+*   settle_us   the worse of settle_ramp_us and settle_en_us; 999 if either case fails
+*   settle_ramp_us  case 2: from vdd at its final value (1 us) until every delivered current
+*               stays within 1 % of its settled value (mean over 8.5..8.9 us); 999 if any settled
+*               current is more than 25 % from its design value, or the design point itself is
+*               not live
+*   settle_en_us    case 3: the same from en's rise (1 us), settled value the mean over
+*               8.5..8.9 us, the same design values and the same 25 % live check; 999 also if
+*               that transient stops before its end
 *   i_ota_n_ua, i_ota_p_ua, i_q_ua   settled delivered currents
 *   vcmi_v, bias_ok_v                at 8.9 us
 *   i_bias_ua   the cell's own current: its vdd current less the currents it sources
@@ -73,11 +85,30 @@ XT2P vg ph2b pl vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.6
 * bias_ok into a kit gate
 XOK okb bias_ok vdd 0 sg13g2_inv_1
 
+* ---- case 3: supply up, en rises at 1 us ----
+Vsup2 vdd2 0 dc {vdd}
+Vib2 vdd2 vddb2 0
+Venc2 enc2 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Renc2 enc2 enin2 1k
+XIEN2 en2 enin2 vdd2 0 sg13g2_inv_1
+XB2 en2 ion2 iop2 ionq2 vcmi2 bias_ok2 vddb2 0 bias
+Vion2 ion2 m1 0
+XLM1 m1 m1 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Viop2 q1 iop2 0
+XLQ1 q1 q1 vdd2 vdd2 sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vionq2 ionq2 m2 0
+XLM2 m2 m2 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwv2 vcmi2 0 0.2p
+XOK2 okb2 bias_ok2 vdd2 0 sg13g2_inv_1
+
 * live state of the two loops, for the op only (tran uses uic)
 .nodeset v(xb.nn)=0.2 v(xb.cb)=0.25 v(xb.pp)={vdd-0.45} v(xb.cp)={vdd-0.45} v(xb.ca)=0.5
 
 .control
 set num_threads=1
+* settling times of cases 2 and 3; 999 (failed) unless a case shows a live, settled reference
+let settle_a = 999
+let settle_b = 999
 * ---- 1. design point with the live state forced ----
 op
 let dn = i(vion)
@@ -124,10 +155,9 @@ if ok
   let live = (dn gt 2.5u) * (dp gt 2.5u) * (dq gt 1u)
   let near = (abs(fn / dn - 1) le 0.25) * (abs(fp / dp - 1) le 0.25) * (abs(fq / dq - 1) le 0.25)
   if live * near
-    echo "settle_us = $&settle"
+    let settle_a = settle
   else
-    echo "reference not live or settled off its design point: printed as failed"
-    echo "settle_us = 999"
+    echo "ramp case: reference not live or settled off its design point: printed as failed"
   end
   let in_ = fn * 1e6
   let ip_ = fp * 1e6
@@ -138,8 +168,7 @@ if ok
   let own = (ib - fn - fq) * 1e6
   echo "i_bias_ua = $&own"
 else
-  echo "a delivered current is zero or its measure failed: printed as failed"
-  echo "settle_us = 999"
+  echo "ramp case: a delivered current is zero or its measure failed: printed as failed"
 end
 if vc gt -1
   echo "vcmi_v = $&vc"
@@ -192,5 +221,53 @@ if vc gt 0.1
     echo "own current while the load switches (clocks 12..15): $&iswu uA"
   end
 end
+* ---- 3. start-up from en with the supply up (XB2): op with en low, then en rises at 1 us ----
+tran 2n 9u 0 5n
+let tend = time[length(time) - 1]
+if tend ge 8.999u
+  let gn = -1
+  let gp = -1
+  let gq = -1
+  meas tran gn avg i(vion2) from=8.5u to=8.9u
+  meas tran gp avg i(viop2) from=8.5u to=8.9u
+  meas tran gq avg i(vionq2) from=8.5u to=8.9u
+  if (gn gt 0) * (gp gt 0) * (gq gt 0)
+    let outn = abs(i(vion2) / gn - 1) gt 0.01
+    let outp = abs(i(viop2) / gp - 1) gt 0.01
+    let outq = abs(i(vionq2) / gq - 1) gt 0.01
+    let win = time lt 8.9u
+    let bad = ((outn + outp + outq) gt 0) * win
+    let tlast = vecmax(bad * time)
+    let settle = (tlast - 1u) * 1e6
+    if settle lt 0
+      let settle = 0
+    end
+    let dn = $dnv
+    let dp = $dpv
+    let dq = $dqv
+    let live = (dn gt 2.5u) * (dp gt 2.5u) * (dq gt 1u)
+    let near = (abs(gn / dn - 1) le 0.25) * (abs(gp / dp - 1) le 0.25) * (abs(gq / dq - 1) le 0.25)
+    let gn_ = gn * 1e6
+    let gp_ = gp * 1e6
+    let gq_ = gq * 1e6
+    echo "en case: settled ion_ota $&gn_ uA, iop_ota $&gp_ uA, ion_q $&gq_ uA"
+    if live * near
+      let settle_b = settle
+    else
+      echo "en case: reference not live or settled off its design point: printed as failed"
+    end
+  else
+    echo "en case: a delivered current is zero or its measure failed: printed as failed"
+  end
+else
+  echo "en case: the transient stopped at $&tend s, before its end: printed as failed"
+end
+let settle_w = settle_a
+if settle_b gt settle_a
+  let settle_w = settle_b
+end
+echo "settle_ramp_us = $&settle_a"
+echo "settle_en_us = $&settle_b"
+echo "settle_us = $&settle_w"
 .endc
 .end

@@ -40,6 +40,11 @@
 *                      vdd/2 against 3.5e-6 at 0.9 vdd, and -0.2 V 1 ns later).
 * A dead input switch (Cs then delivers y[n-1] - y[n] = 0 here) reads K = 0: a scratch copy with
 * the input switches' gates held at vss read kick_err_pct 100.0 and track_err 0.27 FS (tt).
+*   step.dac_err_pct   100 |c| / (k1 x): the free clocks' level before the kick, where x = y =
+*                      +1 FS and u = 0, against k1 x: what the DAC's charge misses of the input's.
+*                      A scratch copy with the DAC selects swapped (dp <-> dn at the resonator's
+*                      switch cell) read dac_err_pct 199.3 and kick_err_pct 187.4 (tt); this deck
+*                      reads 0.0015 (tt).
 * Figures (signoff sim, schematic, tt / fast): kick_err_pct 0.188 / 0.035, track_err 2.0e-6 /
 * 6.8e-6 FS; run time about 3 / 4 min on one thread. At slow the transient stops on "timestep
 * too small" at vcm (design note "Step bench: what it met on the resonator").

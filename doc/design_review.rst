@@ -170,14 +170,18 @@ corner each (C1-C8). Same columns and severities as above.
      - At 3.2 FS units each ph1 recharges about 17 pF per side; the legs deliver 5.03 of
        5.25 pC at tt and 5.39 of 5.77 pC at slow (computed).
      - B
-     - Not built yet: a transient of the hold network at r = 3.2 FS units at slow and fast.
-     - Listed in ``signoff/pending``.
+     - The ``hold`` bench (transient of the hold network at r = 3.2 FS units) shows it worse:
+       7.8 / 12.4 / 6.0 % short at tt / slow / fast, the legs' slew; mend (about 80 uA legs)
+       to be chosen with the power row (``doc/notes/ota-hold-recharge.md``).
+     - Row ``hold_recharge`` (the project's), every corner; listed in ``signoff/pending``.
    * - C5
      - The OTA's flicker noise, not kT/C, sets the SNDR: unchopped ceiling 67-68 dB.
      - A
-     - The fs/2 chopper is required; a ``noise`` bench is to print the in-band estimate and
-       its split at every corner.
-     - Listed in ``signoff/pending`` (chopper, noise bench).
+     - The fs/2 chopper is required. The ``noise`` bench (.noise estimate) prints the in-band
+       noise, its split and the ceiling at every corner: unchopped 67.8 / 68.7 / 66.9 dB at
+       tt / slow / fast, 1/f 80-82 % of it.
+     - Row ``noise_f`` (the project's: F within the plan's 1.6); chopper listed in
+       ``signoff/pending``.
    * - C6
      - The ota bench closed its switches with 200 Ohm resistors and fed ideal bias currents.
      - C

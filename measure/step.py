@@ -11,6 +11,10 @@ the resonator's r-dependent terms (settling, swing) would shift a level fitted t
 on eps only through r[n0] less the mean r before it (a fraction of a mV). k1 = Cs/CI comes from
 the drawn capacitors. Figures:
     kick_err_pct  100 |K / (k1 dx) - 1|
+    dac_err_pct   100 |c| / (k1 x): the free clocks' level before the kick, where x = y = +1 FS
+                  and u = x - y = 0, against the input's own kick k1 x; it holds the DAC's
+                  charge error against the input's (gain and sign) with the offsets: a reversed
+                  DAC reads 200, a dead one 100
     track_err     the larger of |csl_p - inp| and |csl_n - inn| at ph1d's fall of clock n0 (where
                   ph1d leaves its high level, 0.9 vdd: the last instant at which the switch is
                   still told to be closed; half a nanosecond later, at vdd/2, its gate is
@@ -27,7 +31,7 @@ import numpy as np
 from measure import fail
 
 from measure.ramp import RampError, edges, read_wrdata
-from measure.trim import FS_V, TrimError, k1_drawn, kick
+from measure.trim import FS_V, TrimError, fit_d2, k1_drawn, kick
 
 NAMES = ["ph1", "ph1d", "rp", "rn", "inp", "inn", "csl_p", "csl_n", "int_rst"]
 
@@ -69,6 +73,17 @@ def step_figures(t, cols, vdd, k1):
     except TrimError as e:
         raise StepError(str(e))
     kick_err_pct = 100.0 * abs(k / (k1 * dx) - 1)
+    # The DAC against the input: before the kick x = y = +1 FS, so u = x - y = 0 and the free
+    # clocks' level c = k1 (x - y) holds only what the DAC's charge misses of the input's (its
+    # gain and sign, with the offsets). A reversed DAC makes u = 2 FS, a dead one u = 1 FS.
+    xb = float(np.median(xs))
+    try:
+        eps_c, _ = fit_d2(r, free)
+    except TrimError as e:
+        raise StepError(str(e))
+    before = np.array([n for n in free if n < n0])
+    c = float(np.mean(r[before + 1] - (2 - eps_c) * r[before] + r[before - 1]))
+    dac_err_pct = 100.0 * abs(c) / (k1 * abs(xb))
     later = tfd[tfd > tf[n0]]
     if later.size == 0 or (n0 + 1 < tf.size and later[0] > tf[n0 + 1]):
         raise StepError("no fall of ph1d after the kicked clock's ph1")
@@ -76,9 +91,10 @@ def step_figures(t, cols, vdd, k1):
     ep = np.interp(td, t, cols["csl_p"]) - np.interp(td, t, cols["inp"])
     en = np.interp(td, t, cols["csl_n"]) - np.interp(td, t, cols["inn"])
     track_err = max(abs(ep), abs(en)) / FS_V
-    if not (np.isfinite(kick_err_pct) and np.isfinite(track_err)):
+    if not (np.isfinite(kick_err_pct) and np.isfinite(track_err) and np.isfinite(dac_err_pct)):
         raise StepError("a figure is not a number")
-    return kick_err_pct, track_err, {"n0": n0, "dx_v": dx, "kick_v": k, "k1": k1}
+    return kick_err_pct, track_err, {"n0": n0, "dx_v": dx, "kick_v": k, "k1": k1,
+                                     "level_v": c, "dac_err_pct": dac_err_pct}
 
 
 def main(argv=None):
@@ -104,6 +120,8 @@ def main(argv=None):
     print(f"kick_v = {d['kick_v']:.6f}")
     print(f"kick_err_pct = {kick_err_pct:.4f}")
     print(f"track_err = {track_err:.3e}")
+    print(f"level_v = {d['level_v']:.6f}")
+    print(f"dac_err_pct = {d['dac_err_pct']:.4f}")
     return 0
 
 

@@ -16,16 +16,17 @@ VCM = VDD / 2
 K1 = k1_drawn()
 
 
-def record(path, gain=1.0, dx=-0.2, eps=2e-3, c=1e-5, dead=False, clocks=27, nrel=12, n0=18):
+def record(path, gain=1.0, dx=-0.2, eps=2e-3, c=1e-5, dead=False, clocks=27, nrel=12, n0=18, dac=1.0):
     """A step-bench record: ph1 high over 0.03..0.48 T of each clock, ph1d to 0.49 T; int_rst
     released at nrel T - 0.08 T; x = 0.8 V (y = +1 FS, u = 0) but x + dx in clock n0; r follows
-    the resonator with the kick gain x k1 dx and changes at 0.6 T (in ph2)."""
+    the resonator with the kick gain x k1 dx and changes at 0.6 T (in ph2). dac scales the DAC's
+    charge (-1: reversed, 0: dead)."""
     x = np.full(clocks, 0.8)
     x[n0] += dx
     r = np.zeros(clocks + 1)
     r[nrel] = 2e-5
     for n in range(nrel, clocks):
-        u = x[n] - 0.8
+        u = x[n] - dac * 0.8
         r[n + 1] = (2 - eps) * r[n] - r[n - 1] + gain * K1 * u + c
     t = np.arange(0, clocks * T, T / 200)
     ph = (t % T) / T
@@ -122,3 +123,15 @@ def test_a_resonator_that_compresses_after_the_kick_does_not_move_the_kick(tmp_p
     d[:, 4] -= bend / 2
     np.savetxt(p, d)
     assert figures(p)[0] < 0.05
+
+
+def test_the_dac_cancels_the_input(tmp_path):
+    d = figures(record(tmp_path / "s.dat"))[2]
+    # the level c = 1e-5 V of the record against k1 x 0.8 V
+    assert d["dac_err_pct"] == pytest.approx(100 * 1e-5 / (K1 * 0.8), rel=0.05)
+
+
+def test_a_reversed_or_dead_dac_fails(tmp_path):
+    for dac, want in ((-1.0, 200.0), (0.0, 100.0), (0.98, 2.0)):
+        d = figures(record(tmp_path / "s.dat", dac=dac, c=0.0))[2]
+        assert d["dac_err_pct"] == pytest.approx(want, rel=0.02), dac

@@ -1,0 +1,266 @@
+# rescap: the resonator's capacitor array (block 1b), drawn in Magic on the kit's cap_cmim
+# generator. Run from the output folder (layout/Makefile):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc rescap.tcl
+# Writes rescap.mag, the unit cells' .mag files and rescap.gds in the current folder.
+#
+# Floorplan (x east, y north):
+#   main array, 8 columns x 9 rows of unit slots in a ring of dummies (10 x 11 slots):
+#     CI, Ch1, Ch2a, Ch2b per side: 8 units each (CI/8 = 26.29 um square; Ch1 units 0.05 um
+#     longer, which is the schematic's +15.6 fF); Cs per side: 2 units of 25.83 um in the
+#     centre row. Column pair (c, 7-c) holds two capacitors, interleaved by row so that each
+#     has the same centroid and the same second moment in x and y (common centroid under a
+#     half turn about the array centre): cols 0/7 Ch2a_p, Ch2b_p; 1/6 CI_p, Ch1_p; 2/5 CI_n,
+#     Ch1_n; 3/4 Ch2a_n, Ch2b_n. Ch2a and Ch2b of a side share columns, row by row.
+#   trim arrays, one per side, south of the main array: 4 x 4 slots (15 bank units Cu and Ct)
+#     in a ring of Cu dummies; bit 3 on the checkerboard, bits 2, 1 and 0/Ct in half-turn pairs.
+# Wiring, straight lines only:
+#   top plates (TopMetal1 over each unit) -> TopVia2 -> one TopMetal2 track per net over the
+#     column -> a TopMetal1 collector per net in the band north of the array (TopVia2);
+#   bottom plates (Metal5) -> a Metal5 tab west into the column's gap -> Via4 -> one Metal4
+#     bus per net in the gap -> a Metal5 collector per net in the same band (Via4);
+#   trim: the tops of a side's 16 units are one TopMetal1 sheet (tx); its bottoms run on Metal4
+#     buses south to Metal5 collectors.
+#   Each dummy's plates are tied together (Metal5 tab, TopVia1, TopMetal1), so it floats as
+#   one node and carries no device.
+# Pins: every port of cells/rescap.spice is a label on its collector's metal (or the tx sheet).
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# one unit capacitor cell, drawn by the kit's cap_cmim generator, centred on its origin
+proc mkunit {name w l} {
+    file delete -force $name.mag
+    load $name
+    box values 0 0 0 0
+    set p [dict merge [sg13g2::cap_cmim_defaults] [dict create w $w l $l doports 0]]
+    sg13g2::cap_cmim_draw $p
+    save $name
+}
+
+proc place {cell x y} {
+    box values [r2 $x]um [r2 $y]um [r2 $x]um [r2 $y]um
+    getcell $cell child 0 0 parent [r2 $x]um [r2 $y]um
+}
+
+# unit sizes (w east-west, l north-south), um; C = 1.5 fF/um^2 A + 0.04 fF/um P
+set U(u_main) {26.29 26.29}   ;# CI/8: 8 x 691.2 um^2 = the schematic's 74.36 um square
+set U(u_c1)   {26.29 26.34}   ;# Ch1/8: 8 x 26.29 x 0.05 um more = 10.5 um^2 = +15.8 fF
+set U(u_cs)   {25.83 25.83}   ;# Cs/2: 2 x 1004.6 fF, keeps k1 = Cs/CI of the schematic with the
+                               ;# split units' perimeter (+0.4 % area against one 36.46 um square)
+set U(u_ct)   {4.91 4.91}     ;# Ct, as the schematic
+set U(u_cu)   {3.60 3.60}     ;# Cu, as the schematic
+foreach c [array names U] { mkunit $c {*}$U($c) }
+
+# a fresh cell: never paint over the rescap.mag of an earlier run
+file delete -force rescap.mag
+load rescap
+box values 0 0 0 0
+
+# ---------------- geometry ----------------
+set M5S 0.60          ;# cap_cmim generator: Metal5 surround of the MIM
+set TMI 0.20          ;# TopMetal1 (Vmim field) inset from the MIM edge
+set GAP 4.60          ;# Metal5 plate to plate, east-west: three Metal4 buses and a dummy tab
+set RGAP 0.66         ;# Metal5 plate to plate, north-south (Mn.f 0.60 for wide plates)
+set PX [expr {26.29 + 2*$M5S + $GAP}]      ;# 32.09 main column pitch
+set PY [expr {26.34 + 2*$M5S + $RGAP}]     ;# 28.20 main row pitch
+set BUSW 0.50         ;# Metal4 bus width
+set BUSP 1.00         ;# Metal4 bus pitch; bus k centre at 1.1 + k um west of the plate
+set TABH 1.00         ;# Metal5 tab height
+
+# west edge of a unit's Metal5 plate, its centre being x
+proc platew {cell x} { global U M5S; return [expr {$x - [lindex $U($cell) 0]/2.0 - $M5S}] }
+
+# bottom plate to Metal4 bus k in the gap west of the unit; buses sit west of the column's
+# widest unit (ref)
+proc bottab {cell ref x y k} {
+    global BUSW BUSP TABH
+    set xw [platew $cell $x]
+    set xb [expr {[platew $ref $x] - 1.1 - $k*$BUSP}]
+    rect metal5 [expr {$xb - 0.5}] [expr {$y - $TABH/2}] [expr {$xw + 0.1}] [expr {$y + $TABH/2}]
+    cut via4 $xb $y 0.15
+}
+
+# dummy: bottom plate to its own top plate (TopVia1 0.42 um cut, at least 0.78 um from the MIM)
+# (Magic draws a via as its cut plus the border that cifout keeps: Via4 0.3 (a cut on any 5 nm grid),
+# TopVia1 0.66, TopVia2 1.96 um for one cut)
+proc dumtie {cell x y} {
+    global M5S TMI
+    set xw [platew $cell $x]
+    rect metal5 [expr {$xw - 1.1}] [expr {$y - 0.9}] [expr {$xw + 0.1}] [expr {$y + 0.9}]
+    cut via5 [expr {$xw - 0.51}] $y 0.33
+    # TopMetal1 0.66 um round the drawn via: cifout may set the cut anywhere in it (TV1.d 0.42)
+    rect metal6 [expr {$xw - 1.5}] [expr {$y - 1.0}] [expr {$xw + $M5S + $TMI + 0.5}] [expr {$y + 1.0}]
+}
+
+# TopVia2 column on a unit's top plate under a TopMetal2 track at x (cell height l)
+proc topvias {cell x y} {
+    global U
+    set hl [expr {[lindex $U($cell) 1]/2.0 - 1.5}]
+    for {set v [expr {-$hl}]} {$v <= $hl + 0.001} {set v [expr {$v + 2.5}]} {
+        cut via6 $x [expr {$y + $v}] 0.98
+    }
+}
+
+# ---------------- main array ----------------
+# capacitor: top net, bottom net, unit cell
+set CAP(CIp)  {vgp rp u_main}
+set CAP(C1p)  {c1r_p c1l_p u_c1}
+set CAP(C2Ap) {c2ar_p c2al_p u_main}
+set CAP(C2Bp) {c2br_p c2bl_p u_main}
+set CAP(CSp)  {csr_p csl_p u_cs}
+set CAP(CIn)  {vgn rn u_main}
+set CAP(C1n)  {c1r_n c1l_n u_c1}
+set CAP(C2An) {c2ar_n c2al_n u_main}
+set CAP(C2Bn) {c2br_n c2bl_n u_main}
+set CAP(CSn)  {csr_n csl_n u_cs}
+set PAIR(0) {C2Ap C2Bp}
+set PAIR(1) {CIp C1p}
+set PAIR(2) {CIn C1n}
+set PAIR(3) {C2An C2Bn}
+
+# capacitor at main slot (c, r), c 0..7, r 0..8; DUM outside or in the centre row's ends
+proc slotcap {c r} {
+    global PAIR
+    if {$c < 0 || $c > 7 || $r < 0 || $r > 8} { return DUM }
+    if {$r == 4} {
+        if {$c == 1 || $c == 6} { return CSp }
+        if {$c == 2 || $c == 5} { return CSn }
+        return DUM
+    }
+    set k [expr {min($c, 7 - $c)}]
+    lassign $PAIR($k) X Y
+    # rows 0 1 2 3 5 6 7 8: X Y Y X Y X X Y on columns 0..3, reversed on 4..7
+    set pat {X Y Y X - Y X X Y}
+    set rr [expr {$c < 4 ? $r : 8 - $r}]
+    return [expr {[lindex $pat $rr] eq "X" ? $X : $Y}]
+}
+
+# nets used in each column, in track order (TopMetal2 track / Metal4 bus index)
+for {set c 0} {$c <= 7} {incr c} {
+    set caps {}
+    for {set r 0} {$r <= 8} {incr r} {
+        set k [slotcap $c $r]
+        if {$k ne "DUM" && [lsearch $caps $k] < 0} { lappend caps $k }
+    }
+    set COLCAPS($c) [lsort $caps]
+}
+set TRK {-8.5 0.0 8.5}
+
+# collector bands north of the array
+set TOPNETS {}
+set BOTNETS {}
+foreach k {CSp CIp C1p C2Ap C2Bp CSn CIn C1n C2An C2Bn} {
+    lappend TOPNETS [lindex $CAP($k) 0]
+    lappend BOTNETS [lindex $CAP($k) 1]
+}
+set YN [expr {9*$PY + $PY/2 + 3.0}]           ;# first collector's south edge
+set XW [expr {-1*$PX - $PX/2 - 6.0}]          ;# pins at the west end
+set XE [expr {8*$PX + $PX/2}]
+# Metal5 collectors first, TopMetal1 collectors north of them: no collector lies over another
+# (stacked, they added up to 20 fF across Cs)
+foreach n $BOTNETS { set i [lsearch $BOTNETS $n]; set YB($n) [expr {$YN + 2.0*$i + 0.5}] }
+foreach n $TOPNETS { set i [lsearch $TOPNETS $n]; set YT($n) [expr {$YN + 22.0 + 4.0*$i + 1.0}] }
+foreach n $TOPNETS {
+    rect metal6 $XW [expr {$YT($n) - 1.0}] $XE [expr {$YT($n) + 1.0}]
+    pin $n metal6 $XW [expr {$YT($n) - 1.0}] [expr {$XW + 2.0}] [expr {$YT($n) + 1.0}]
+}
+foreach n $BOTNETS {
+    rect metal5 $XW [expr {$YB($n) - 0.5}] $XE [expr {$YB($n) + 0.5}]
+    pin $n metal5 $XW [expr {$YB($n) - 0.5}] [expr {$XW + 1.0}] [expr {$YB($n) + 0.5}]
+}
+
+set YS [expr {-$PY/2}]   ;# south edge of row 0's slot
+for {set c -1} {$c <= 8} {incr c} {
+    set x [expr {$c*$PX}]
+    for {set r -1} {$r <= 9} {incr r} {
+        set y [expr {$r*$PY}]
+        set k [slotcap $c $r]
+        if {$k eq "DUM"} {
+            place u_main $x $y
+            dumtie u_main $x $y
+            continue
+        }
+        lassign $CAP($k) nt nb cell
+        set i [lsearch $COLCAPS($c) $k]
+        place $cell $x $y
+        topvias $cell [expr {$x + [lindex $TRK $i]}] $y
+        bottab $cell u_main $x $y $i
+    }
+    if {$c < 0 || $c > 7} { continue }
+    # the column's tracks and buses, from row 0 to their collectors
+    foreach k $COLCAPS($c) {
+        set i [lsearch $COLCAPS($c) $k]
+        lassign $CAP($k) nt nb cell
+        set xt [expr {$x + [lindex $TRK $i]}]
+        rect metal7 [expr {$xt - 1.0}] $YS [expr {$xt + 1.0}] [expr {$YT($nt) + 1.0}]
+        cut via6 $xt $YT($nt) 0.98
+        set xb [expr {[platew u_main $x] - 1.1 - $i*$BUSP}]
+        rect metal4 [expr {$xb - $BUSW/2}] $YS [expr {$xb + $BUSW/2}] [expr {$YB($nb) + 0.5}]
+        rect via4 [expr {$xb - 0.15}] [expr {$YB($nb) - 0.15}] [expr {$xb + 0.15}] [expr {$YB($nb) + 0.15}]
+    }
+}
+
+# ---------------- trim arrays ----------------
+set TPX [expr {4.91 + 2*$M5S + $GAP}]     ;# 10.71
+set TPY [expr {4.91 + 2*$M5S + $RGAP}]    ;# 6.77
+# bank bit (3, 2, 1, 0) or T (Ct) at trim slot (c, r), c, r 0..3
+proc trimcap {c r} {
+    if {$c < 0 || $c > 3 || $r < 0 || $r > 3} { return DUM }
+    if {($c + $r) % 2 == 0} { return 3 }
+    switch "$c$r" {
+        30 - 03 - 01 - 32 { return 2 }
+        10 - 23 { return 1 }
+        21 { return 0 }
+        12 { return T }
+    }
+}
+set TY0 [expr {-1*$PY - $PY/2 - 6.0 - 4*$TPY - $TPY/2}]   ;# row 0 centre
+foreach side {p n} xo [list 0.0 [expr {4*$PX}]] {
+    set bots [list ctl_$side tb0_$side tb1_$side tb2_$side tb3_$side]
+    set ysc [expr {$TY0 - $TPY - $TPY/2 - 3.0}]
+    set xw [expr {$xo - $TPX - $TPX/2 - 6.0}]
+    set xe [expr {$xo + 4*$TPX}]
+    foreach n $bots {
+        set i [lsearch $bots $n]
+        set TB($n) [expr {$ysc - 2.0*$i - 0.5}]
+        rect metal5 $xw [expr {$TB($n) - 0.5}] $xe [expr {$TB($n) + 0.5}]
+        pin $n metal5 $xw [expr {$TB($n) - 0.5}] [expr {$xw + 1.0}] [expr {$TB($n) + 0.5}]
+    }
+    for {set c -1} {$c <= 4} {incr c} {
+        set x [expr {$xo + $c*$TPX}]
+        set used {}
+        for {set r -1} {$r <= 4} {incr r} {
+            set y [expr {$TY0 + $r*$TPY}]
+            set k [trimcap $c $r]
+            if {$k eq "DUM"} {
+                place u_cu $x $y
+                dumtie u_cu $x $y
+                continue
+            }
+            if {$k eq "T"} { set cell u_ct; set nb ctl_$side } else { set cell u_cu; set nb tb${k}_$side }
+            if {[lsearch $used $nb] < 0} { lappend used $nb }
+            place $cell $x $y
+            bottab $cell u_ct $x $y [lsearch $used $nb]
+        }
+        if {$c < 0 || $c > 3} { continue }
+        foreach nb $used {
+            set i [lsearch $used $nb]
+            set xb [expr {[platew u_ct $x] - 1.1 - $i*$BUSP}]
+            rect metal4 [expr {$xb - $BUSW/2}] [expr {$TB($nb) - 0.5}] [expr {$xb + $BUSW/2}] [expr {$TY0 + 3*$TPY + $TPY/2}]
+            rect via4 [expr {$xb - 0.15}] [expr {$TB($nb) - 0.15}] [expr {$xb + 0.15}] [expr {$TB($nb) + 0.15}]
+        }
+    }
+    # tx: one TopMetal1 sheet over the side's 16 tops
+    set hw [expr {3.60/2 - $TMI}]
+    set x1 [expr {$xo - $hw}]
+    set x2 [expr {$xo + 3*$TPX + $hw}]
+    set y1 [expr {$TY0 - $hw}]
+    set y2 [expr {$TY0 + 3*$TPY + $hw}]
+    rect metal6 $x1 $y1 $x2 $y2
+    pin tx_$side metal6 $x1 $y1 [expr {$x1 + 2.0}] [expr {$y1 + 2.0}]
+}
+
+select top cell
+puts "rescap bbox (um): [box values]"
+save rescap
+gds write rescap.gds
+quit -noprompt

@@ -34,3 +34,12 @@ machine's eight cores), about 100 min for its 163 us, over the 20 min aimed at. 
 small step only where the internal edges fall (they come at fixed delays after the bench
 clock's edges), and look for the remaining device cost (the reworked clkgen costs about 1.7
 times the old one in a run of clkgen alone).
+
+Later runs (signoff sim ramp, all corners and samples, schematic, the deck from zero with the
+supply ramping and KLU): tt and the three mismatch samples ran at about 2.1 us of simulated time
+per minute with six runs sharing the machine (about 80 min for 163 us); the time goes to the
+devices' evaluation (90 % of it: "Transient load time", 2.3 ms per Newton iteration for some
+480 PSP devices), and most time points sit in the 20 ns after each clock edge (about 500 of 610
+per clock, at steps of 30-50 ps), not in the 1 ns limit (it adds 13 % of the iterations: 20 us
+at tt, 171712 iterations without it, 194512 with it). The slow ramp still stopped, at 59.0 us,
+13.7 ns after a clock's rise (where ph1 rises at slow), "cause unrecorded", with the 1 ns step.
