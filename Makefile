@@ -5,6 +5,8 @@
 #   make rtl      the sequencer: Icarus image for d_cosim, and its kit-gate netlist
 #   make layout   the drawn blocks (layout/Makefile: Magic scripts, GDS under build/layout/)
 #   make bench B=name [C=corner]   one bench at one corner while designing
+#   make crossings   each block's shortest bench at the crossed corners of signoff/crossings.toml
+#                    (outside CI, run once; results recorded in doc/crossings.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/munsdm.toml
@@ -12,7 +14,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 C ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test pytest signoff bench clean
+.PHONY: all rtl layout test pytest signoff bench crossings clean
 # The main job runs the tt ramp alone (no mismatch samples) in the background and prints how far
 # its transient has got (the progress line that the benches' sequencer prints every 13 clocks,
 # benches/seq_bench.sv), then the bench's figures.
@@ -61,6 +63,9 @@ signoff: rtl layout
 
 bench: rtl
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+crossings: rtl
+	signoff sim signoff/crossings.toml ota startup quant step hold --out build/crossings -j $(or $(J),4)
 
 clean:
 	rm -rf build

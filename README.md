@@ -7,20 +7,20 @@ single-amplifier resonator: one OTA carries z^-1 / (1 + a z^-1 + z^-2), with a a
 -2 and a 4-bit capacitor trim on a. The input is fed forward into a passive switched-capacitor
 summer ahead of the quantizer (STF = 1), so the OTA sees only shaped quantization noise.
 
-**Status: first cut on transistors (schematic); the loop converts, the main row has no figure
-yet.** Every analog block exists as a hand-written SPICE subcircuit, and the whole modulator
-runs in ngspice with its sequencer in Icarus. The input switch of the first cut never closed
-(design review C1); mended, the loop tracks the ramp: a run at tt (before the OTA's legs and
-clkgen were reworked to leave no node floating) held sinc3(dout) within
-0.081 % FS of the filtered input up to 150.9 us of its 163 us, where ngspice stopped on
-"timestep too small" at an edge that clkgen makes inside the circuit (signoff sim, schematic,
-`doc/notes/sim-internal-edges.md`). With a 1 ns maximum step the runs pass those edges, but a
-ramp then needs about 100 min on one thread, beyond the 60-min time-out that keeps the
-sign-off inside CI's time; so ramp_tt, ramp, ramp_mismatch and power have no figure yet. The
-step bench (one clock of known input reaches the resonator through Cs) meets its rows at tt and
-fast and reads a kick 3.3 % high at slow; the OTA rows, start-up and the wake time are met on
-the schematic; the rest, and everything not built yet (model, logic bench, flow, layout,
-chopper, noise bench, planted faults), stands with its reason in `signoff/pending`.
+**Status: first cut on transistors (schematic); the main row is met at typical.** Every analog
+block exists as a hand-written SPICE subcircuit, and the whole modulator runs in ngspice with
+its sequencer in Icarus. Under the 256-cycle ramp the loop tracks the input within 0.107 % FS at
+tt (row ramp_tt, limit 1 %) and within 0.61-0.88 % FS over three mismatch samples (offset
+included, no chopper yet), drawing 189.2 uW at tt; at fast it misses (2.31 % FS) and at slow the
+transient stops at 59 us (figures from the sign-off run named under Results, schematic). A
+ramp run takes about 75 min on one thread. The OTA, start-up, wake time and bias, step, summer,
+quantizer and DAC rows are met on the schematic; the hold-phase recharge (the OTA's output
+legs), the kick at slow, the output common mode at valid, the power-down current and the trim
+at slow are not. Block 1 is drawn: the capacitor array is DRC and LVS clean with its planted
+layout fault caught (`signoff/rescap.toml`), the OTA DRC clean with its gain met extracted
+(`signoff/ota.toml`; its LVS waits on the schematic's wire-load estimates); neither extraction
+is in the loop yet. Not built: the chopper, the model and the SNDR rows, the logic bench, the
+flow. Every open item stands with its reason in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,8 +38,8 @@ chopper, noise bench, planted faults), stands with its reason in `signoff/pendin
 
 | block | file | what |
 |---|---|---|
-| 1a | `cells/ota.spice` | folded-cascode OTA, PMOS inputs, switched-capacitor CMFB, output legs gated at the start of each phase |
-| 1b | `cells/rescap.spice` | Cs = 2 pF, CI = Ch1 = Ch2a = Ch2b = 8.3 pF, trim through a series divider |
+| 1a | `cells/ota.spice`, `layout/ota.tcl` | folded-cascode OTA, PMOS inputs, switched-capacitor CMFB, output legs gated at the start of each phase |
+| 1b | `cells/rescap.spice`, `layout/rescap.tcl` | Cs = 2 pF, CI = Ch1 = Ch2a = Ch2b = 8.3 pF, trim through a series divider |
 | 1c | `cells/resswitch.spice` | the resonator's switches, bootstrapped input switches, DAC, integrator reset |
 | 2 | `cells/summer.spice` | passive summer Cx : Cc : Cd = 70 : 583 : 292 fF |
 | 3 | `cells/quantizer.spice` | two-stage preamp, regenerative latch, RS latch, DAC-select gates |
@@ -96,8 +96,9 @@ in `$PDK_ROOT`, and `signoff`):
 - `make` builds the sequencer and runs the main job: the whole modulator on transistors at
   typical under the ramp (`signoff sim signoff/munsdm.toml ramp --corner tt --samples 0`),
   printing how far the transient has got every 20 s and its figures at the end.
-- `make test` runs the measurement code's tests (`pytest`) and the whole sign-off
-  (`signoff run signoff/munsdm.toml`).
+- `make test` runs the measurement code's tests (`pytest`), draws block 1 (`make layout`:
+  Magic scripts in `layout/`) and the whole sign-off: `signoff run` on `signoff/rescap.toml`
+  and `signoff/ota.toml` (the drawn blocks alone) and on `signoff/munsdm.toml`.
 
 `make bench B=NAME C=CORNER` runs one bench at one corner while designing. `.ci/run` installs
 what the checks use and calls `make test`, then prints `signoff/pending`.
@@ -109,3 +110,12 @@ specification's locked rows (`signoff/munsdm.limits.toml`, an unchanged copy of 
 file, included by `signoff/munsdm.toml`). Its last line is the verdict: **only SIGNOFF PASS is
 signed off.** SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, which `.ci/run` prints; it is not a sign-off.
+
+Three configurations: `signoff/munsdm.toml` (the whole macro, kind models: the locked rows and
+the project's own), `signoff/rescap.toml` and `signoff/ota.toml` (the drawn blocks of block 1
+alone, kind analog: DRC, LVS, capacitance extraction and a row each on the extracted cell).
+`make test` runs all three; each prints its own verdict.
+
+`benches/clk.sp` (clkgen's phase timing) has no row, so the sign-off does not run it (`make
+bench B=clk`). Figures of the noise bench are a .noise estimate of the two phase networks, not a
+loop simulation.

@@ -2,9 +2,10 @@
 
 Second-order single-bit switched-capacitor delta-sigma modulator for a microcontroller's voice
 input, IHP SG13G2, sg13_lv devices. Every figure below comes from the schematic (hand-written
-SPICE with estimated junction areas and wire loads, no layout), from the sign-off run named in
-the README's results table unless a row says otherwise. Nothing here is from a model or an
-extracted layout: neither exists yet.
+SPICE with estimated junction areas and wire loads), from the sign-off run named in the README's
+results table unless a row says otherwise. Nothing here is from a model (none exists yet); the
+drawn blocks' own figures (Area) are from their layouts, and their extraction is not yet in the
+loop.
 
 ## Operating conditions
 
@@ -56,22 +57,34 @@ netlist). Figures printed by the benches without a row, from the same run:
 | bias off current, nA (`startup.i_off_na`) | 9.3 | 0.26 | 45.1 |
 | vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.300 |
 
-Not measured by the sign-off run: the ramp's err_pct and power (with its 1 ns maximum step a
-ramp run needs about 100 min on one thread, over the bench's 60-min time-out), the power-down
-current (its deck stops at fast) and the trim at slow (its deck stops), see `signoff/pending`.
-From runs outside the sign-off, through signoff sim on the schematic at tt: the whole modulator
-with the mended input switch (before the OTA-leg and clkgen reworks) held sinc3(dout) within
-0.081 % FS of the filtered ramp up to 150.9 us, where that run stopped; a 30 us copy of the
-ramp bench drew 185.5 uW from 10 to 30 us with -0.5 FS in.
+| in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.8e-9 | 7.2e-9 | 1.26e-8 |
+| of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.1e-9 | 5.9e-9 | 1.04e-8 |
+| SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.8 | 68.7 | 66.9 |
+| the same from the white terms alone, dB (`noise.sndr_white_db`) | 71.8 | 72.2 | 71.4 |
+| hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.078 | 0.124 | 0.060 |
+| ramp: sinc3 tracking error, % FS (`ramp.err_pct`) | 0.107 | no figure (stops at 59 us) | 2.31 |
+| ramp: supply power, uW (`ramp.power_uw`) | 189.2 | no figure | 213.2 |
+
+Ramp over three mismatch samples at tt: err_pct 0.61 to 0.88 % FS, 175.0 to 180.8 uW. The noise
+figures are a .noise estimate of the two phase networks (benches/noise.sp), not a loop
+simulation; with the OTA unchopped, its 1/f noise is 80-82 % of the in-band noise. The
+power-down current at fast is 1.364 uA with the clock held low and 1.353 uA held high (limit
+1 uA). The trim at slow gives no figure (its deck stops). See `signoff/pending`.
 
 ## Area
 
-No layout yet. The capacitors (cap_cmim, 1.5 fF/um^2) of the schematic add up to 58,600 um^2
-(resonator 47,400; OTA decoupling and CMFB 4,300; bias 4,200; summer 1,600; clkgen 800; trim and
-bootstrap 300), so the macro is expected near 0.08 to 0.1 mm^2 once drawn.
+Drawn (the blocks' own layouts, `make layout`; bounding boxes from `tools/layout_png.py`):
+block 1b, the capacitor array (rescap), 326.90 x 431.82 um = 0.141 mm^2; block 1a, the OTA,
+209.98 x 267.20 um = 0.056 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
+1.5 fF/um^2) and devices: bias (4,200 um^2 of capacitors), summer (1,600), clkgen (800), the
+switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices. The macro is expected
+near 0.22 to 0.25 mm^2 (estimate; the drawn array is larger than the schematic's 47,400 um^2 of
+resonator capacitors because of its dummy ring and wiring bands).
 
 ## Plots
 
-None yet: the main curve, the ramp bench's sinc3 of dout against the same filter on the input
-(tools/plot_ramp.py draws it from a ramp run's record), waits for a ramp transient that runs
-through.
+- `doc/ramp_tt.png`: the ramp bench at tt, sinc3 of dout against the same filter on the input,
+  and their difference (tools/plot_ramp.py, from the ramp run of the committed deck through
+  signoff sim, schematic).
+- `doc/rescap_layout.png`, `doc/ota_layout.png`: the drawn blocks (tools/layout_png.py, through
+  `make -f layout/Makefile png`).
