@@ -7,6 +7,9 @@
 #   make bench B=name [C=corner]   one bench at one corner while designing
 #   make crossings   each block's shortest bench at the crossed corners of signoff/crossings.toml
 #                    (outside CI, run once; results recorded in doc/crossings.md)
+#   make model-check the model fitted at typical and trimmed: eps inside the usable window
+#   make plots       the datasheet's model plots from the sign-off's model run at tt (needs
+#                    matplotlib; outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/munsdm.toml
@@ -14,7 +17,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 C ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout test pytest signoff bench crossings clean
+.PHONY: all rtl layout test pytest signoff bench crossings model-check plots clean
 # The main job runs the tt ramp alone (no mismatch samples) in the background and prints how far
 # its transient has got (the progress line that the benches' sequencer prints every 13 clocks,
 # benches/seq_bench.sv), then the bench's figures.
@@ -66,6 +69,19 @@ bench: rtl
 
 crossings: rtl
 	signoff sim signoff/crossings.toml ota startup quant step hold --out build/crossings -j $(or $(J),4)
+
+model-check:
+	$(PYTHON) -m model.check
+
+# the model at tt as the sign-off fitted it (its parameters and picked code from the model
+# command's run folder)
+MODEL_TT := build/signoff/munsdm/spec/model/tt
+plots:
+	code=$$(sed -n 's/^code = //p' $(MODEL_TT)/command.log); \
+	$(PYTHON) tools/plot_spectrum.py doc/spectrum_tt.png --params $(MODEL_TT)/params.txt --code $$code && \
+	$(PYTHON) tools/plot_sndr_level.py doc/sndr_level_tt.png --params $(MODEL_TT)/params.txt --code $$code && \
+	$(PYTHON) tools/plot_eps_code.py doc/eps_code_tt.png --params $(MODEL_TT)/params.txt \
+	  --measured build/signoff/munsdm/spec/trim/tt/post.log --measured-source schematic
 
 clean:
 	rm -rf build

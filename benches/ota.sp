@@ -1,4 +1,4 @@
-ota bench: open-loop gain, loop gain in the integrating and hold networks (Middlebrook), CM loop, swing, slew and supply current
+ota bench: open-loop gain, loop gain in the integrating and hold networks (Middlebrook), CM loop, slew and supply current
 *
 * Instances of the cell `ota`, each with its own supply source (for its current) and its own
 * `bias` cell (ion_ota, iop_ota and vcmi; en tied high through 10 kOhm; ion_q into a stand-in
@@ -12,7 +12,8 @@ ota bench: open-loop gain, loop gain in the integrating and hold networks (Middl
 *       (8.3 pF each; left plate on the output through a 30 um + 40 um gate, right plate to
 *       vcmi through a 10 um NMOS) and the summer's Cc 0.58 pF and Cd 0.29 pF (6 um + 6 um and
 *       4 um + 4 um gates, as in the summer; their other plate to vcm).
-*   xc  open loop, legs off: DC gain and the swing sweep (DC feedback through 1 MOhm).
+*   xc  open loop, legs off: DC gain (DC feedback through 1 MOhm; benches/ota_open.inc, shared
+*       with benches/ota_swing.sp, which sweeps the output swing).
 *   xd  as xc with the legs on: supply current with the legs on.
 *   xe, xg  outputs shorted together through an ammeter (their common mode left to the CMFB),
 *       inputs overdriven by +-0.1 V about vcmi: slew current per side, legs on / off.
@@ -172,31 +173,7 @@ rbnb rnb bnb 10meg
 ebnb bnb xb.vctl vcm ionb 1
 
 * ------------------------------------------------------------------ C: open loop, legs off
-vddc vddc 0 {vdd}
-xbic en ionc0 iopc ionqc vcmic bokc vbias 0 bias
-vmionc ionc0 ionc 0
-xlqc ionqc ionqc 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-rc1 0 ph1c 1k
-rc2 hi ph1bc 1k
-rc3 hi ph2c 1k
-rc4 0 ph2bc 1k
-rc5 0 legc 1k
-rc6 hi legbc 1k
-xc vgpc vgnc opc onc opc onc vcm ionc iopc ph1c ph1bc ph2c ph2bc legc legbc vddc 0 ota
-cwpc opc 0 0.3p
-cwnc onc 0 0.3p
-* DC feedback with level shift (vcm - vcmi, then the swing offset s that the sweep sets with
-* alter: vop = vcm + s, von = vcm - s; the AC drive sits on the same sources)
-rfpc opc fpc 1meg
-elpc fpc lpc vcm vcmic 1
-vlpc lpc vgnc dc 0 ac 0.5
-rfnc onc fnc 1meg
-elnc fnc lnc vcm vcmic 1
-vlnc lnc vgpc dc 0 ac 0.5 180
-rbpc opc bpc 1g
-ebpc bpc xc.vctl vcm ionc 1
-rbnc onc bnc 1g
-ebnc bnc xc.vctl vcm ionc 1
+.include $ROOT/benches/ota_open.inc
 
 * ------------------------------------------------------------------ D: as C, legs on
 vddd vddd 0 {vdd}
@@ -321,15 +298,6 @@ let tvc_a = 0
 let tvc_b = 0
 let gain_db = 0
 let gm_ms = 0
-let s = 0
-let slo = 0
-let glo = 0
-let shi = -1
-let ghi = 0
-let nb = 0
-let swing = -1
-let g1 = 0
-let bad = 0
 let opok = 0
 * ---- operating point
 op
@@ -515,73 +483,5 @@ if opok eq 1
   echo "gm_ms = $&gm_ms"
 end
 
-* ---- swing: set the output per side to s (vop = vcm + s, von = vcm - s) and find where
-* the incremental differential gain (at 1 Hz) falls to 60 dB: steps of 50 mV to bracket the
-* crossing, then four bisections and a linear interpolation in dB. A step whose gain can't
-* be evaluated ends the search and prints nothing.
-let slo = 0
-let glo = gain_db
-let shi = -1
-let ghi = 0
-let s = 0
-while s lt 0.55
-  let s = s + 0.05
-  let vln = -s
-  alter vlpc dc = s
-  alter vlnc dc = vln
-  op
-  ac lin 3 1 3
-  let g1 = -999
-  let gs = db((v(opc) - v(onc)) / (v(vgpc) - v(vgnc)))
-  let g1 = gs[0]
-  if g1 eq -999
-    let bad = 1
-    let s = 1
-  end
-  if bad eq 0
-    if g1 lt 60
-      let shi = s
-      let ghi = g1
-      let s = 1
-    else
-      let slo = s
-      let glo = g1
-    end
-  end
-end
-if shi gt 0
-  let nb = 0
-  while nb lt 4
-    let s = (slo + shi) / 2
-    let vln = -s
-    alter vlpc dc = s
-    alter vlnc dc = vln
-    op
-    ac lin 3 1 3
-    let g1 = -999
-    let gs = db((v(opc) - v(onc)) / (v(vgpc) - v(vgnc)))
-    let g1 = gs[0]
-    if g1 eq -999
-      let bad = 1
-      let nb = 9
-    end
-    if bad eq 0
-      if g1 lt 60
-        let shi = s
-        let ghi = g1
-      else
-        let slo = s
-        let glo = g1
-      end
-    end
-    let nb = nb + 1
-  end
-  let swing = slo + (shi - slo) * (glo - 60) / (glo - ghi)
-end
-if bad + 1 - opok eq 0
-  if swing gt 0
-    echo "swing_v = $&swing"
-  end
-end
 .endc
 .end

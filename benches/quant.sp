@@ -13,7 +13,8 @@ quant: summer and quantizer together, one loop's worth of known x and r (schemat
 *   i_q_ua       the quantizer's average supply current (its own vdd pin)
 *   offset_mv    magnitude of the quantizer's input-referred offset (its sign is printed
 *                on the info line), from a slow ramp of v at the preamp input, up then down
-*                (+-3 mV over 30 cycles each way, 0.2 mV a cycle): the mean of the two
+*                (+-30 mV over 30 cycles each way, 2 mV a cycle, wide enough for the offset of
+*                a mismatch sample): the mean of the two
 *                switching points, each the midpoint of the two strobes around a flip
 *
 * Clock phases as the clkgen's interface gives them (doc/interfaces.md), pulse sources with
@@ -32,7 +33,7 @@ quant: summer and quantizer together, one loop's worth of known x and r (schemat
 *   expected v = x + 2 r[n] - r[n-1] = -1.5 -.75 -.75 -1.25 2.5 -4.5 5.5 1 4.75 -1.75 -3.75 -2.25
 * Cycles 14-18 (r = 0): x = -0.5, -0.5, +1/59.26 (v = +1 mV before the preamp input's
 *   parasitic, which only lowers it), +0.5, -1/59.26.
-* Cycles 19-79: x ramps from -3 mV to +3 mV of v (cycle 49) and back (cycle 79).
+* Cycles 19-79: x ramps from -30 mV to +30 mV of v (cycle 49) and back (cycle 79).
 * Loads: dp, dp_b, dn, dn_b 0.2 pF each (the DAC switches' gates); dout one kit inverter.
 * Bias: ion_q = 2 uA from vdd (the bias block's current), outside the quantizer's supply.
 
@@ -88,8 +89,8 @@ Vxp xp_s vcmr PWL(
 + 4121.5625n 0.1 4131.5625n 0.1 4512.1875n 0.1 4522.1875n -0.1 4902.8125n -0.1
 + 4912.8125n 0.1 5293.4375n 0.1 5303.4375n -0.2 5684.0625n -0.2 5694.0625n -0.2
 + 6074.6875n -0.2 6084.6875n 0.00675105 6465.3125n 0.00675105 6475.3125n 0.2
-+ 6855.9375n 0.2 6865.9375n -0.00675105 7246.5625n -0.00675105 7256.5625n -0.0202532
-+ 19335.9375n 0.0202532 31054.6875n -0.0202532 )
++ 6855.9375n 0.2 6865.9375n -0.00675105 7246.5625n -0.00675105 7256.5625n -0.202532
++ 19335.9375n 0.202532 31054.6875n -0.202532 )
 Vxn xn_s vcmr PWL(
 + 0.0000n 0 215.3125n 0 225.3125n 0 605.9375n 0 615.9375n -0.2 996.5625n -0.2
 + 1006.5625n -0.1 1387.1875n -0.1 1397.1875n -0.1 1777.8125n -0.1 1787.8125n 0.1
@@ -98,8 +99,8 @@ Vxn xn_s vcmr PWL(
 + 4121.5625n -0.1 4131.5625n -0.1 4512.1875n -0.1 4522.1875n 0.1 4902.8125n 0.1
 + 4912.8125n -0.1 5293.4375n -0.1 5303.4375n 0.2 5684.0625n 0.2 5694.0625n 0.2
 + 6074.6875n 0.2 6084.6875n -0.00675105 6465.3125n -0.00675105 6475.3125n -0.2
-+ 6855.9375n -0.2 6865.9375n 0.00675105 7246.5625n 0.00675105 7256.5625n 0.0202532
-+ 19335.9375n -0.0202532 31054.6875n 0.0202532 )
++ 6855.9375n -0.2 6865.9375n 0.00675105 7246.5625n 0.00675105 7256.5625n 0.202532
++ 19335.9375n -0.202532 31054.6875n 0.202532 )
 Vrp rp_s vcmr PWL(
 + 0.0000n 0 215.3125n 0 225.3125n 0 605.9375n 0 615.9375n -0.096 996.5625n -0.096
 + 1006.5625n -0.096 1387.1875n -0.096 1397.1875n -0.096 1777.8125n -0.096

@@ -24,7 +24,9 @@ startup: bias reference start-up from a supply ramp and from en with the supply 
 *   settle_ramp_us  case 2: from vdd at its final value (1 us) until every delivered current
 *               stays within 1 % of its settled value (mean over 8.5..8.9 us); 999 if any settled
 *               current is more than 25 % from its design value, or the design point itself is
-*               not live
+*               not live: each delivered current within 25 % of the cell's interface values
+*               (ion_ota and iop_ota 5 uA, ion_q 2 uA; a reference that runs at several times
+*               its current, as one whose start-up never lets go, is no working reference)
 *   settle_en_us    case 3: the same from en's rise (1 us), settled value the mean over
 *               8.5..8.9 us, the same design values and the same 25 % live check; 999 also if
 *               that transient stops before its end
@@ -148,11 +150,12 @@ if ok
   if settle lt 0
     let settle = 0
   end
-  * live check: each settled current within 25 % of its design value, design point live
+  * live check: each settled current within 25 % of its design value, and the design point
+  * within 25 % of the interface values
   let dn = $dnv
   let dp = $dpv
   let dq = $dqv
-  let live = (dn gt 2.5u) * (dp gt 2.5u) * (dq gt 1u)
+  let live = (abs(dn / 5u - 1) le 0.25) * (abs(dp / 5u - 1) le 0.25) * (abs(dq / 2u - 1) le 0.25)
   let near = (abs(fn / dn - 1) le 0.25) * (abs(fp / dp - 1) le 0.25) * (abs(fq / dq - 1) le 0.25)
   if live * near
     let settle_a = settle
@@ -245,7 +248,7 @@ if tend ge 8.999u
     let dn = $dnv
     let dp = $dpv
     let dq = $dqv
-    let live = (dn gt 2.5u) * (dp gt 2.5u) * (dq gt 1u)
+    let live = (abs(dn / 5u - 1) le 0.25) * (abs(dp / 5u - 1) le 0.25) * (abs(dq / 2u - 1) le 0.25)
     let near = (abs(gn / dn - 1) le 0.25) * (abs(gp / dp - 1) le 0.25) * (abs(gq / dq - 1) le 0.25)
     let gn_ = gn * 1e6
     let gp_ = gp * 1e6

@@ -7,49 +7,26 @@ single-amplifier resonator: one OTA carries z^-1 / (1 + a z^-1 + z^-2), with a a
 -2 and a 4-bit capacitor trim on a. The input is fed forward into a passive switched-capacitor
 summer ahead of the quantizer (STF = 1), so the OTA sees only shaped quantization noise.
 
-**Status: first cut on transistors (schematic); the main row is met at typical.** Every analog
-block exists as a hand-written SPICE subcircuit, and the whole modulator runs in ngspice with
-its sequencer in Icarus. Under the 256-cycle ramp the loop tracks the input within 0.107 % FS at
-tt (row ramp_tt, limit 1 %) and within 0.61-0.88 % FS over three mismatch samples (offset
-included, no chopper yet), drawing 189.2 uW at tt; at fast it misses (2.31 % FS) and at slow the
-transient stops at 59 us (figures from the sign-off run named under Results, schematic). A
-ramp run takes about 75 min on one thread. The OTA, start-up, wake time and bias, step, summer,
-quantizer and DAC rows are met on the schematic; the hold-phase recharge (the OTA's output
-legs), the kick at slow, the output common mode at valid, the power-down current and the trim
-at slow are not. Block 1 is drawn: the capacitor array is DRC and LVS clean with its planted
-layout fault caught (`signoff/rescap.toml`), the OTA DRC clean with its gain met extracted
-(`signoff/ota.toml`; its LVS waits on the schematic's wire-load estimates); neither extraction
-is in the loop yet. Not built: the chopper, the model and the SNDR rows, the logic bench, the
-flow. Every open item stands with its reason in `signoff/pending`.
-
-## Block diagram
-
-```
-            +-------------------------------------------------------------+
- inp,inn ---+--> Cs -->( VG )--[ OTA + CI, Ch1, Ch2a/b ]-- r --> summer --+--> quantizer --> dout
-            |            ^       single-amplifier resonator      ^         |     |
-            |            |          (trim[3:0] on a)             |         |     | y
-            +------------|---------------------------------------|-- x ---+     |
-                         +---- DAC: Cs to vrefp / vrefn by y <---|---------------+
-                                                                 v = x + 2 r[n] - r[n-1]
- clk --> clkgen (ph1, ph2, delayed, ping-pong X/Y, latch, leg) --> every switch
- en  --> sequencer (bias_en, int_rst, valid) ; bias (currents, vcmi, bias_ok)
-```
-
-| block | file | what |
-|---|---|---|
-| 1a | `cells/ota.spice`, `layout/ota.tcl` | folded-cascode OTA, PMOS inputs, switched-capacitor CMFB, output legs gated at the start of each phase |
-| 1b | `cells/rescap.spice`, `layout/rescap.tcl` | Cs = 2 pF, CI = Ch1 = Ch2a = Ch2b = 8.3 pF, trim through a series divider |
-| 1c | `cells/resswitch.spice` | the resonator's switches, bootstrapped input switches, DAC, integrator reset |
-| 2 | `cells/summer.spice` | passive summer Cx : Cc : Cd = 70 : 583 : 292 fF |
-| 3 | `cells/quantizer.spice` | two-stage preamp, regenerative latch, RS latch, DAC-select gates |
-| 4 | `cells/bias.spice` | corner-flat reference (PTAT plus CTAT on one rppd), start-up, power-down, vcmi, bias_ok |
-| 5 | `cells/clkgen.spice` | non-overlapping phases from the bench clock |
-| 6 | `rtl/munsdm_seq.sv` | sequencer: bias_en, int_rst, valid |
-| - | `cells/resonator.spice`, `cells/munsdm.spice` | parents, wiring only |
-
-Nets between blocks: `doc/interfaces.md`. Plan review: `doc/design_review.rst`. Design
-failures met on the way: `doc/notes/`.
+**Status: the whole specification is built on the schematic; the main row is met at typical,
+the resolution rows are not.** Every analog block exists as a hand-written SPICE subcircuit, and
+the whole modulator runs in ngspice with its sequencer in Icarus. Under the 256-cycle ramp the
+loop tracks the input within 0.107 % FS at tt (row ramp_tt, limit 1 %) and within 0.61-0.88 % FS
+over three mismatch samples (offset included, no chopper yet), drawing 189.2 uW at tt; at fast it
+misses (2.31 % FS) and at slow the transient stops at 59 us. A ramp run takes about 75 min on one
+thread. The real-number model (`rtl/munsdm_model.sv`), fitted at each corner and mismatch sample
+to the blocks' simulations by the `model` command, agrees with the transistors' ramp at tt
+(model_agree) and gives an SNDR after trim of 67.1 to 68.8 dB over the corners and 67.3 to 67.6 dB over five mismatch samples: short of 72 dB, at the noise
+bench's ceiling, because the OTA is not chopped (its 1/f noise is 80 % of the in-band noise).
+The sequencer passes its self-checking bench and reset test in Icarus and goes through the
+kit's OpenROAD flow with no violation and positive slack at both corners. Four planted faults
+are in the configurations (a capacitor unit on the wrong bus, the reference's start-up
+detectors left out, the sequencer's synchronisers without en's clear, an OTA gain booster left
+unconnected). The OTA, start-up, wake time and bias, step, summer, quantizer and DAC rows are met
+on the schematic; the hold-phase recharge, the kick at slow, the output common mode at valid, the
+power-down current and the trim at slow are not. Block 1 is drawn (rescap DRC and LVS clean; the
+OTA DRC clean with its gain met extracted, LVS waiting on the schematic's wire-load estimates);
+neither extraction is in the loop yet, so every loop and model figure is from the schematic. Not
+built: the OTA's chopper. Every open item stands with its reason in `signoff/pending`.
 
 ## Results
 
@@ -96,18 +73,26 @@ From `signoff run signoff/munsdm.toml` (via `.ci/run`, 4745 s for the whole of `
 
 ## Use
 
-Two commands, on a machine with the EDA image (ngspice 45, Icarus, Yosys, the IHP SG13G2 kit
-in `$PDK_ROOT`, and `signoff`):
+Two commands, on a machine with the EDA image (ngspice 45, Icarus, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, the IHP SG13G2 kit in `$PDK_ROOT`, and
+`signoff`):
 
 - `make` builds the sequencer and runs the main job: the whole modulator on transistors at
   typical under the ramp (`signoff sim signoff/munsdm.toml ramp --corner tt --samples 0`),
   printing how far the transient has got every 20 s and its figures at the end.
-- `make test` runs the measurement code's tests (`pytest`), draws block 1 (`make layout`:
-  Magic scripts in `layout/`) and the whole sign-off: `signoff run` on `signoff/rescap.toml`
-  and `signoff/ota.toml` (the drawn blocks alone) and on `signoff/munsdm.toml`.
+- `make test` runs the project's own tests (`pytest`: the measurement code, the SNDR meter, the
+  production trim, the model, the logic bench's and flow's parsers), draws block 1 (`make
+  layout`: Magic scripts in `layout/`) and the whole sign-off: `signoff run` on
+  `signoff/rescap.toml` and `signoff/ota.toml` (the drawn blocks alone) and on
+  `signoff/munsdm.toml`.
 
-`make bench B=NAME C=CORNER` runs one bench at one corner while designing. `.ci/run` installs
-what the checks use and calls `make test`, then prints `signoff/pending`.
+`make bench B=NAME C=CORNER` runs one bench at one corner while designing (B=model fits the model
+at that corner, trims it and measures its SNDR; at tt it also runs the transistors' ramp, some 80
+min). `make model-check` fits the model at typical and checks that its trim reaches the usable eps
+window. `make plots` remakes the datasheet's model plots from the sign-off's model run. The
+production trim alone: `python3 -m model.trim PARAMS --workdir DIR` on a model parameter file;
+the SNDR meter: `python3 -m measure.sndr BITSTREAM [--f-sig HZ]`. `.ci/run` installs what the
+checks use and calls `make test`, then prints `signoff/pending`.
 
 ## Sign-off
 
@@ -122,8 +107,18 @@ the project's own), `signoff/rescap.toml` and `signoff/ota.toml` (the drawn bloc
 alone, kind analog: DRC, LVS, capacitance extraction and a row each on the extracted cell).
 `make test` runs all three; each prints its own verdict.
 
+Benches of kind command in `signoff/munsdm.toml`: `model` (model/bench.py: the model fitted at
+each corner and sample, the production trim, the SNDR, and at tt the agreement with the
+transistors' ramp), `logic` (benches/logic.py: the sequencer's self-checking bench around the
+model and its reset test in Icarus) and `flow` (flow/run.py: the sequencer through the kit's stock
+OpenROAD flow, slow and fast timing corners, 5 % derate). Planted faults ([[fault]]) stand in
+`signoff/rescap.toml` (a capacitor unit on the wrong bus, caught by LVS) and
+`signoff/munsdm.toml` (the reference's start-up detectors left out, caught by the startup row;
+the sequencer's synchronisers without en's clear, caught by the logic bench; an OTA gain booster
+left unconnected, caught by the model's own check at tt, `make model-check`).
+
 `benches/clk.sp` (clkgen's phase timing) has no row, so the sign-off does not run it (`make
 bench B=clk`). Figures of the noise bench are a .noise estimate of the two phase networks, not a
-loop simulation.
+loop simulation; the model's noise comes from it and is an estimate too.
 
 Crossed corners (outside CI, `make crossings`, signoff/crossings.toml): `doc/crossings.md`.

@@ -1,11 +1,24 @@
-# munsdm datasheet (first cut, schematic)
+# munsdm datasheet
 
 Second-order single-bit switched-capacitor delta-sigma modulator for a microcontroller's voice
-input, IHP SG13G2, sg13_lv devices. Every figure below comes from the schematic (hand-written
-SPICE with estimated junction areas and wire loads), from the sign-off run named in the README's
-results table unless a row says otherwise. Nothing here is from a model (none exists yet); the
-drawn blocks' own figures (Area) are from their layouts, and their extraction is not yet in the
-loop.
+input, IHP SG13G2, sg13_lv devices. Each figure below names where it comes from: the
+**schematic** (hand-written SPICE with estimated junction areas and wire loads, simulated in
+ngspice), the **model** (rtl/munsdm_model.sv fitted to those schematic simulations at the same
+corner; block 1's extraction is not yet in the loop, so no figure is from an extracted loop), or
+a drawn block's own **extraction** (Area, and the OTA's drawn gain). Figures without a run named
+are from the sign-off run named in the README's results table.
+
+## Design
+
+One OTA carries the whole loop filter (the single-amplifier resonator, block 1): r[n+1] =
+-a r[n] - b r[n-1] + k1 (x - y), a = -2 + eps, b = 1, k1 = Cs/CI = 0.24; a 4-bit capacitor trim
+sets eps. The input is fed forward through a passive switched-capacitor summer (block 2) to the
+quantizer (block 3), which sees v = x + 2 r[n] - r[n-1]: the signal transfer is 1 and the OTA
+carries only shaped quantization noise. A self-biased reference with start-up (block 4), a
+non-overlapping clock generator (block 5) and a synthesised sequencer (en, bias_ok, integrator
+reset, valid) complete the macro. The production trim runs on the model: a DC input of 1/16 FS
+(its idle tone at 80 kHz, out of band), each code over three seeds, the code of least in-band
+noise.
 
 ## Operating conditions
 
@@ -17,7 +30,7 @@ loop.
 | signal band, OSR | 20 kHz, 64 |
 | full scale | 0.8 V peak differential, common mode vcm = vdd/2 |
 | references | vcm, vrefp = vcm + 0.4 V, vrefn = vcm - 0.4 V, from the host (decoupled) |
-| trim | 4 bits on pins, code 8 mid-range; untrimmed use: code 8 |
+| trim | 4 bits on pins; code from the production trim (below), code 8 untrimmed |
 
 ## Pins
 
@@ -36,16 +49,35 @@ loop.
 
 v = x + 2 r[n] - r[n-1] into the quantizer, r = z^-1/(1 + a z^-1 + z^-2) of u = x - y with
 a = -2 + eps: STF = 1, NTF = (1 + a z^-1 + z^-2)/(1 + eps z^-1). The resonator's state r
-(OTA outputs) is r_volts = 0.24 x 0.8 V x r in FS units.
+(OTA outputs) is r_volts = 0.24 x 0.8 V x r in FS units. The usable eps window is 5e-4 to
+1.25e-3 (architecture, Loop); the trim steps eps by 2.6e-4 a code.
 
-## Main figures
+## Results
 
-See the README's results table (the sign-off's own table, every figure with its corner and
-netlist). Figures printed by the benches without a row, from the same run:
+The README's results table is the sign-off's own (every row with its corner and netlist).
+Model figures per corner, from the model command (`signoff sim signoff/munsdm.toml model`, the
+scratch runs of the committed model, schematic of every block; the noise is a .noise estimate):
+
+| run | A0, dB | GBW ph2, MHz | slew ph2, V/us | r_clip, FS | comparator offset, FS at v | noise, V^2 in band (.noise estimate) | code | eps at code | SNDR, dB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 81.3 | 17.5 | 13.4 | 4.32 | -0.009 | 9.81e-09 | 9 | 0.000686 | 67.64 |
+| slow | 83.8 | 20.9 | 11.7 | 3.86 | -0.009 | 7.17e-09 | 10 | 0.000897 | 68.78 |
+| fast | 77.5 | 16.4 | 15.0 | 4.74 | -0.009 | 1.26e-08 | 9 | 0.000798 | 67.06 |
+| tt sample 1 | 81.4 | 17.9 | 13.4 | 4.32 | +0.179 | 9.8e-09 | 10 | 0.00087 | 67.62 |
+| tt sample 2 | 81.5 | 18.1 | 13.7 | 4.28 | -0.072 | 9.72e-09 | 9 | 0.000733 | 67.61 |
+| tt sample 3 | 81.3 | 17.5 | 13.0 | 4.37 | -0.040 | 9.79e-09 | 11 | 0.00108 | 67.30 |
+| tt sample 4 | 81.2 | 17.1 | 14.2 | 4.33 | +0.023 | 9.92e-09 | 9 | 0.00074 | 67.35 |
+| tt sample 5 | 81.4 | 18.2 | 13.2 | 4.27 | +0.117 | 9.85e-09 | 9 | 0.00071 | 67.62 |
+
+The model's SNDR sits at the noise bench's ceiling (67.8 / 68.7 / 66.9 dB at tt / slow / fast):
+the OTA is not chopped yet, and its 1/f noise is 80-82 % of the in-band noise. The rows sndr
+and sndr_mismatch (72 dB) are not met; see `signoff/pending`.
+
+Bench figures without a row, from the sign-off run (schematic):
 
 | bench figure (no row) | tt | slow | fast |
 |---|---|---|---|
-| OTA output swing per side where incremental gain falls to 60 dB, V (`ota.swing_v`) | 0.416 | 0.372 | 0.457 |
+| OTA output swing per side where incremental gain falls to 60 dB, V (`ota_swing.swing_v`, through the model's fit) | 0.416 | 0.372 | 0.457 |
 | OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 40.4 / 4.6 | 38.8 / 4.4 | 41.1 / 4.8 |
 | OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.40 | 6.44 | 5.04 |
 | OTA input gm, mS (`ota.gm_ms`; plan: >= 0.8) | 0.83 | 1.01 | 0.71 |
@@ -56,7 +88,6 @@ netlist). Figures printed by the benches without a row, from the same run:
 | bias own current, uA (`startup.i_bias_ua`) | 10.58 | 9.93 | 11.15 |
 | bias off current, nA (`startup.i_off_na`) | 9.3 | 0.26 | 45.1 |
 | vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.300 |
-
 | in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.8e-9 | 7.2e-9 | 1.26e-8 |
 | of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.1e-9 | 5.9e-9 | 1.04e-8 |
 | SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.8 | 68.7 | 66.9 |
@@ -67,9 +98,28 @@ netlist). Figures printed by the benches without a row, from the same run:
 
 Ramp over three mismatch samples at tt: err_pct 0.61 to 0.88 % FS, 175.0 to 180.8 uW. The noise
 figures are a .noise estimate of the two phase networks (benches/noise.sp), not a loop
-simulation; with the OTA unchopped, its 1/f noise is 80-82 % of the in-band noise. The
-power-down current at fast is 1.364 uA with the clock held low and 1.353 uA held high (limit
-1 uA). The trim at slow gives no figure (its deck stops). See `signoff/pending`.
+simulation. The power-down current at fast is 1.364 uA with the clock held low and 1.353 uA held
+high (limit 1 uA). The trim at slow gives no figure (its deck stops). The quantizer's
+input-referred offset is 0.5 mV at the corners (the bench's 2 mV steps resolve it to 1 mV) and
+-4.3 to +10.6 mV over the five mismatch samples (through the model's fit): the loop shapes it as
+it does the quantization error, but it is far above the plan's budget (see `signoff/pending`).
+
+## Model
+
+`rtl/munsdm_model.sv` is a real-number SystemVerilog model of the loop, per clock: charge
+conservation with the OTA's finite gain over the capacitors at the virtual ground, settling of
+each phase by slew then one pole, the clip of r at the OTA's swing, CMFB settling from power-up,
+the comparator's offset, Ch2a and Ch2b alternating with their own coefficients, and Gaussian
+input noise per clock sized from the noise bench's in-band estimate (white over 0 to fs/2; the
+1/f part is folded in as white of equal in-band power, an estimate). `model/fit.py` takes its
+parameters, at the corner and mismatch sample that the sign-off gives, from the capacitor bench
+(benches/rescap_c.sp), the OTA bench and its swing sweep (benches/ota.sp, benches/ota_swing.sp),
+the quantizer bench (benches/quant.sp) and the noise bench (benches/noise.sp), each run through
+the corner's header and netlist. The trim is picked on the model fitted at 27 C and 1.2 V for the
+corner's process and sample, and held at the corner's temperature and supply. The model's eps
+per code agrees with the trim bench's at tt (eps_code_tt.png): 4.2e-4 against 4.4e-4 at code 8.
+Against the transistors' ramp at tt (the ramp bench's deck), the sinc3 outputs agree within
+AGREE % FS (row model_agree, limit 0.5).
 
 ## Area
 
@@ -77,14 +127,25 @@ Drawn (the blocks' own layouts, `make layout`; bounding boxes from `tools/layout
 block 1b, the capacitor array (rescap), 326.90 x 431.82 um = 0.141 mm^2; block 1a, the OTA,
 209.98 x 267.20 um = 0.056 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
 1.5 fF/um^2) and devices: bias (4,200 um^2 of capacitors), summer (1,600), clkgen (800), the
-switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices. The macro is expected
-near 0.22 to 0.25 mm^2 (estimate; the drawn array is larger than the schematic's 47,400 um^2 of
+switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices; the sequencer through
+the kit's flow has a 115 x 115 um die (0.013 mm^2, flow/config.mk). The macro is expected near
+0.23 to 0.26 mm^2 (estimate; the drawn array is larger than the schematic's 47,400 um^2 of
 resonator capacitors because of its dummy ring and wiring bands).
 
 ## Plots
 
+- `doc/spectrum_tt.png`: output spectrum of the model at tt, -6 dBFS at 5.1171875 kHz, 65536
+  clocks, the trimmed code (tools/plot_spectrum.py; model fitted to the schematic).
+- `doc/sndr_level_tt.png`: the model's SNDR against input level at tt (tools/plot_sndr_level.py;
+  model).
+- `doc/eps_code_tt.png`: eps against trim code at tt: the capacitors' own, the model's with its
+  fitted gain, and the trim bench's on the schematic (tools/plot_eps_code.py).
 - `doc/ramp_tt.png`: the ramp bench at tt, sinc3 of dout against the same filter on the input,
   and their difference (tools/plot_ramp.py, from the ramp run of the committed deck through
   signoff sim, schematic).
 - `doc/rescap_layout.png`, `doc/ota_layout.png`: the drawn blocks (tools/layout_png.py, through
   `make -f layout/Makefile png`).
+
+The model plots were made by `make plots` style commands from the model's tt parameters of a
+scratch model run (`tools/plot_*.py --params PARAMS --code CODE`); `make plots` remakes them from
+the sign-off's own model run.
