@@ -118,8 +118,11 @@ the quantizer bench (benches/quant.sp) and the noise bench (benches/noise.sp), e
 the corner's header and netlist. The trim is picked on the model fitted at 27 C and 1.2 V for the
 corner's process and sample, and held at the corner's temperature and supply. The model's eps
 per code agrees with the trim bench's at tt (eps_code_tt.png): 4.2e-4 against 4.4e-4 at code 8.
-Against the transistors' ramp at tt (the ramp bench's deck), the sinc3 outputs agree within
-AGREE % FS (row model_agree, limit 0.5).
+Against the transistors' ramp at tt (the ramp bench's deck), the model's sinc3 output is
+compared with the transistors' by the row model_agree (limit 0.5 % FS; its figure is in the
+README's results table). Fed offline with the input of the ramp run of the sign-off of ab7f1a4
+(the same circuits), the model fitted at tt agreed within 0.15 to 0.18 % FS over three noise seeds
+(scratch run of model/bench.py's comparison).
 
 ## Area
 
