@@ -55,8 +55,10 @@ a = -2 + eps: STF = 1, NTF = (1 + a z^-1 + z^-2)/(1 + eps z^-1). The resonator's
 ## Results
 
 The README's results table is the sign-off's own (every row with its corner and netlist).
-Model figures per corner, from the model command (`signoff sim signoff/munsdm.toml model`, the
-scratch runs of the committed model, schematic of every block; the noise is a .noise estimate):
+Model figures per corner, from the model command (`signoff sim signoff/munsdm.toml model` and
+the same command run on the mismatch samples' headers, scratch runs of the committed code; the
+sign-off run of 702d4ea printed the same code, eps and SNDR at every corner and sample); model
+fitted to the schematic of every block; the noise is a .noise estimate:
 
 | run | A0, dB | GBW ph2, MHz | slew ph2, V/us | r_clip, FS | comparator offset, FS at v | noise, V^2 in band (.noise estimate) | code | eps at code | SNDR, dB |
 |---|---|---|---|---|---|---|---|---|---|
@@ -118,11 +120,9 @@ the quantizer bench (benches/quant.sp) and the noise bench (benches/noise.sp), e
 the corner's header and netlist. The trim is picked on the model fitted at 27 C and 1.2 V for the
 corner's process and sample, and held at the corner's temperature and supply. The model's eps
 per code agrees with the trim bench's at tt (eps_code_tt.png): 4.2e-4 against 4.4e-4 at code 8.
-Against the transistors' ramp at tt (the ramp bench's deck), the model's sinc3 output is
-compared with the transistors' by the row model_agree (limit 0.5 % FS; its figure is in the
-README's results table). Fed offline with the input of the ramp run of the sign-off of ab7f1a4
-(the same circuits), the model fitted at tt agreed within 0.15 to 0.18 % FS over three noise seeds
-(scratch run of model/bench.py's comparison).
+Against the transistors' ramp at tt (the ramp bench's deck, run by the model command itself),
+the sinc3 outputs agree within 0.153 % FS (row model_agree, limit 0.5; sign-off run of 702d4ea;
+the transistors' own error against the input 0.107 % FS, the model's about 0.10 % FS).
 
 ## Area
 
