@@ -37,9 +37,9 @@ noise bench: in-band input-referred noise of the resonator's sampled loop, a .no
 * modulator's, and the DC paths do not exist in the loop. The input and the references sit
 * behind 1 Ohm, not the 100 Ohm / 20 Ohm of the transient benches: a noiseless resistance in
 * series with a switch widens its noise band without adding noise and so reads less than kT/C
-* (the lone switch of K behind a noiseless 100 Ohm read 0.90 kT/C at fast, where the switch is
-* about 760 Ohm: 760 / 860 = 0.88); behind 1 Ohm each capacitor's switches are the whole
-* resistance in its path and give their full kT/C, the modulator's own noise from a stiff source.
+* (K behind 100 Ohm: doc/blocks.md, section noise bench); behind 1 Ohm each capacitor's
+* switches are the whole resistance in its path and give their full kT/C, the modulator's own
+* noise from a stiff source.
 *
 * Outputs (.noise, one per analysis; measuring elements that load no node: unity VCVS sums in
 * B, 0 V ammeters with CCCS copies onto a measuring capacitor in A):
@@ -49,9 +49,8 @@ noise bench: in-band input-referred noise of the resonator's sampled loop, a .no
 *      capacitance: the OTA's input, wires, junctions), which sets r in the next phase. (CI's
 *      charge alone, (rp - vgn) - (rn - vgp), would also count the node's own capacitance as
 *      if it were switched: its OTA noise gain (Cs + Ch1 + Ch2 + Cp)/Cs instead of the
-*      switched capacitors' 9.3; it read the OTA's 1/f 5-10 % high against network C at
-*      10-30 kHz. The delivered charge agrees with network C times 9.31^2 within 1 % at 1 kHz
-*      and 10 kHz, tt.)
+*      switched capacitors' 9.3; both outputs against network C: doc/blocks.md, section
+*      noise bench.)
 *   B: q_b = [Cs v(Cs) + Ch1 v(Ch1) + Ch2 v(Ch2)] / Cs, v() the differential voltage across
 *      each capacitor (left - right plate) when ph1 opens: the charges that each delivers to
 *      the virtual ground in the next ph2, input-referred. Ch1 (own side, +r[n]) and Ch2

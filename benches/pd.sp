@@ -62,10 +62,9 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 * only add to the power-down current.
 .option klu reltol=1e-3 rshunt=1e10 gmin=1e-10
 * KLU, as in the ramp deck. This deck stopped on "timestep too small" (trouble at vcm) with the
-* sparse solver: at fast at 1.57 us (clock from a pulse through a kit mux, with and without a
-* 1 ns maximum step), and at 0.60 us with KLU and that clock; with the clock made by the source
-* itself at 0.90 us with the sparse solver in both runs. With this clock and KLU both runs reach
-* 30 us (signoff sim pd, fast; doc/notes/pd-deck-stops.md).
+* sparse solver and with KLU while its clock came through a kit mux, and with the sparse solver
+* with the clock made by the source itself; this clock with KLU is the combination that ran
+* through (doc/notes/pd-deck-stops.md).
 .tran 10n 30u
 .control
 set num_threads=1

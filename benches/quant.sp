@@ -5,8 +5,7 @@ quant: summer and quantizer together, one loop's worth of known x and r (schemat
 *                by one least-squares gain (only the sign of v is used, so a common
 *                attenuation is not an error; every ratio is), the gain itself is held to
 *                +-20 % of the nominal 0.8 V x Cx / (Cx + Cc + Cd) = 59.26 mV per FS unit
-*                (a scratch copy with Cx's input switches held off, a dead feedforward path,
-*                read 48.0 at tt against 0.96)
+*                (a dead feedforward path fails it: doc/blocks.md, section quant bench)
 *   decide_ns    latch strobe (50 %) to dp or dn (50 %), v = +-1 mV nominal at the preamp
 *                input, each after a decision of the other sign; the worse of the two.
 *                It includes the wait for ph2d, which rises 6 ns after the strobe here.

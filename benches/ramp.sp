@@ -54,8 +54,8 @@ XLD2 valid_h valid vdd vss sg13g2_inv_1
 * doubles its run time (doc/notes/sim-xspice-breakpoints.md). rshunt and gmin of 1e-10 S: without
 * them the deck stopped on "timestep too small" at the OTA legs' edges
 * (doc/notes/sim-vcm-decoupling.md); they leak 0.1 nA per node, nothing that the loop sees, and
-* only add to the power-down current. KLU, ngspice's other sparse solver, for the same equations:
-* 7 % less run time in 20 us at tt (486 s against 520 s, one thread).
+* only add to the power-down current. KLU, ngspice's other sparse solver, for the same equations,
+* for its shorter run time (doc/blocks.md, section ramp bench).
 .option klu reltol=1e-3 rshunt=1e10 gmin=1e-10
 * Maximum step 1 ns: the phases' edges are made inside clkgen (RC timers and the non-overlap
 * delays), so ngspice sets no breakpoint at them; with a larger step one Newton solve spanned

@@ -1,9 +1,10 @@
 rescap bench: the resonator's capacitances, plate to plate, from an AC run at 1 MHz
 *
-* Every port of the cell `rescap` sits on its own voltage source (0.6 V DC, AC 0). One source
-* at a time gets AC 1 V; the current that returns through another port's source, over
-* 2 pi f, is the capacitance between the two nets (the device and every wire coupling between
-* them; the plates' capacitance to the substrate returns through ground and is left out).
+* Every port of the cell `rescap` sits on its own voltage source (0.6 V DC, AC 0; vss, the
+* substrate ring and the dummies, on 0 V). One source at a time gets AC 1 V; the current that
+* returns through another port's source, over 2 pi f, is the capacitance between the two nets
+* (the device and every wire coupling between them; the plates' capacitance to the substrate
+* and the dummies returns through vss's source and is left out).
 * Figures, fF unless named otherwise, per side p and n:
 *   cs, ci, c1, c2a, c2b    top plate to bottom plate of Cs, CI, Ch1, Ch2a, Ch2b
 *   k1                      Cs / CI
@@ -17,7 +18,7 @@ rescap bench: the resonator's capacitances, plate to plate, from an AC run at 1 
 
 Xdut csl_p csr_p csl_n csr_n vgp vgn rp rn
 + c1l_p c1r_p c1l_n c1r_n c2al_p c2ar_p c2al_n c2ar_n c2bl_p c2br_p c2bl_n c2br_n
-+ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n rescap
++ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n vss rescap
 
 Vcsl_p csl_p 0 dc 0.6 ac 0
 Vcsr_p csr_p 0 dc 0.6 ac 0
@@ -51,6 +52,7 @@ Vtb0_n tb0_n 0 dc 0.6 ac 0
 Vtb1_n tb1_n 0 dc 0.6 ac 0
 Vtb2_n tb2_n 0 dc 0.6 ac 0
 Vtb3_n tb3_n 0 dc 0.6 ac 0
+Vvss vss 0 dc 0 ac 0
 
 .control
 * each ac run opens a new plot: every reading is kept in a shell variable (set), not a vector

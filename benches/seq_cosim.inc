@@ -1,4 +1,5 @@
-* Sequencer of the benches: rtl/munsdm_seq.sv in Icarus through d_cosim, inside
+* seq_cosim: the benches' sequencer
+* rtl/munsdm_seq.sv in Icarus through d_cosim, inside
 * benches/seq_bench.sv, which adds a progress line every 13 clocks (compiled by `make rtl` to
 * build/rtl/munsdm_seq_bench.vvp). Its outputs reach the analog through kit gates, as in the macro.
 * The models stand at the top level. The bridge has one threshold, vdd/2: with a band between

@@ -60,8 +60,7 @@ XLD2 valid_h valid vdd vss sg13g2_inv_1
 * only add to the power-down current.
 .option reltol=1e-3 rshunt=1e10 gmin=1e-10
 * Maximum step 1 ns, as in the ramp and step decks (doc/notes/sim-internal-edges.md): with 10 ns
-* this deck stopped on "timestep too small" at 17.4 us (tt) and 4.84 us (slow) once clkgen and
-* the OTA legs were reworked.
+* this deck stopped on "timestep too small" once clkgen and the OTA legs were reworked.
 .tran 10n 24.5u 0 1n uic
 .control
 set num_threads=1

@@ -1,16 +1,7 @@
-* bias: corner-flat self-biased current reference, start-up, power-down, cascode bias
-* distribution, VCMI buffer and bias_ok detector.
-*
-* Ports
-*   en       in   logic, high = on; low turns every branch off with no clock
-*   ion_ota  out  5 uA sourced from vdd into the OTA's diode-connected NMOS (0.35..0.75 V)
-*   iop_ota  out  5 uA sunk from the OTA's diode-connected PMOS (vdd-0.75..vdd-0.35 V)
-*   ion_q    out  2 uA sourced from vdd into the quantizer's diode-connected NMOS
-*   vcmi     out  0.30 V, OTA input common mode; flipped-follower output that sinks up to
-*                 ~0.2 mA (sources as a plain follower), 4.1 pF on-chip decoupling; holds
-*                 0.30 V against the resonator plates (38 pF) that join it at each ph1
-*   bias_ok  out  logic, high once the reference current is up
-*   vdd vss       supply
+* bias: self-biased current reference
+* Corner-flat, with start-up, power-down, cascode bias distribution, the VCMI buffer and the
+* bias_ok detector.
+* Ports and figures: doc/interfaces.md and doc/blocks.md, section bias.
 *
 * Reference: two self-biased loops on rppd, summed.
 *   PTAT loop (beta multiplier, MN1/MN2 in weak inversion): ip = dVgs/R1, falls at ss -40 C.
@@ -26,15 +17,6 @@
 *   zero the node goes high and an NMOS pulls the loop's PMOS gate down.
 * Power-down: en low pulls every PMOS gate to vdd and every NMOS gate to vss; no branch keeps a
 *   path from vdd to vss except through an off long PMOS.
-
-* Figures from the schematic, bench startup (signoff sim, corners tt / slow / fast):
-*   ion_ota 5.000 / 4.973 / 4.995 uA, iop_ota 4.987 / 4.965 / 4.984 uA, ion_q 2.000 / 1.989 /
-*   1.998 uA; vcmi 0.3016 / 0.3005 / 0.3004 V; own current 10.58 / 9.93 / 11.15 uA;
-*   off current (en low) 9.3 / 0.26 / 45 nA; settle_us 0.44 / 0.49 / 0.25 from the supply ramp;
-*   vcmi_err_mv 5.1 / 2.4 / 3.6 (38 pF of plates from 0.35 V onto vcmi each ph1, 50 ns after;
-*   the follower alone gave 44 / 46 / 44 mV).
-*   Delivered currents vary < 1 % over the consumers' node ranges (0.35..0.75 V, DC sweep in a
-*   plain ngspice run, not a bench, made before the FVF output; not rerun since).
 
 .subckt bias en ion_ota iop_ota ion_q vcmi bias_ok vdd vss
 

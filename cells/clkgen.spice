@@ -1,5 +1,7 @@
-* clkgen: non-overlapping two-phase generator with delayed phases, ping-pong gated phases,
-* complements, the quantizer's latch strobe and the OTA's output-leg timing.
+* clkgen: non-overlapping clock generator
+* Two phases with delayed phases, ping-pong gated phases, complements, the quantizer's latch
+* strobe and the OTA's output-leg timing.
+* Ports and figures: doc/interfaces.md and doc/blocks.md, section clkgen.
 * 140 transistors, all hand-placed sg13_lv devices (no kit cells), plus rppd / cap_cmim timers.
 * Fully static: every output and every switched internal node is driven at all times by a
 * complementary gate, an on switch from a driven node, or a resistor from a driven node; no
@@ -7,19 +9,9 @@
 * that puts it on a rail at the start of its interval; and every timer is read by a small
 * threshold gate, so that no loaded gate takes a slow input. The only nodes that can be
 * isolated are the series-stack nodes of the plain gates (a1m, a1n, x2m, a2m, ltm, lgp, lgn1,
-* lgn2, and s1bn, s2n while en is low), each while both of its devices are off; they stay
-* within 25 mV of the rails in the scratch runs below.
+* lgn2, and s1bn, s2n while en is low), each while both of its devices are off (how far they
+* move in scratch runs: doc/blocks.md, section clkgen).
 *
-* Ports (all logic, vdd / vss levels)
-*   clk      in   bench clock, 2.56 MHz, 50 % duty
-*   en       in   high = run; low (no clock edge needed) forces every phase, latch and leg low,
-*                 every complement high, and sets the X/Y select to a known state
-*   ph1 ph1_b ph2 ph2_b ph1d ph1d_b ph2d ph2d_b              out
-*   ph1x ph1x_b ph1dx ph1dx_b ph2x ph2x_b ph2dx ph2dx_b      out
-*   ph1y ph1y_b ph1dy ph1dy_b ph2y ph2y_b ph2dy ph2dy_b      out
-*   latch    out  high from ph1's fall until clk rises (before the next ph1)
-*   leg leg_b out leg high for ~120 ns from ph1's rise and ~40 ns from ph2's rise
-*   vdd vss
 * Drivers are sized for the switch-gate loads the integrator estimates: ph1d, ph1d_b, ph2d,
 * ph2d_b 0.4 pF; ph2, ph2_b 0.25 pF; ph1, ph1_b 0.1 pF; each gated phase and complement
 * 0.25 pF; latch 50 fF; leg, leg_b 0.2 pF.
@@ -57,25 +49,6 @@
 *   Every RC capacitor goes to the rail at which its node sits while the block is off (g2,
 *   d1, d2 to vdd; q1, q2, f1 to vss), and each output driver's input is a lightly loaded
 *   node, so that no phase pulses while the supply ramps with en low.
-* Figures from the schematic, bench clk (signoff sim, corners tt / slow / fast), bench loads
-* as above: gap 5.10 / 6.46 / 4.46 ns, ph1d-ph2d delay 3.27 / 4.89 / 2.51 ns, ph2 width
-* 184.4 / 179.1 / 187.0 ns, leg 120.4 / 136.9 / 101.4 ns (ph1) and 40.2 / 47.1 / 33.6 ns (ph2),
-* supply power 27.5 / 23.2 / 33.3 uW, no glitch, off current 3.2 / 0.35 / 130.6 nA; no output
-* leaves its off state while the supply ramps with en low, and the first cycle after en is
-* ph1y, ph2x. The 103-transistor cell this replaces read, on the same bench: 4.46 / 5.90 /
-* 3.76 ns, 3.18 / 4.63 / 2.34 ns, 185.4 / 180.4 / 188.0 ns, 120.1 / 137.0 / 100.9 and
-* 40.3 / 47.7 / 33.4 ns, 27.0 / 22.5 / 34.3 uW, 3.2 / 0.4 / 129.3 nA.
-* Scratch runs (plain ngspice, clkgen and the clk bench's loads):
-*   8 clocks, every node saved: every internal node stays within 50 mV of the rails at tt,
-*   slow and fast (the cell it replaces: its select nets kicked to -54 mV and 47 mV above
-*   vdd, its NOR stacks held only by a 0.3 um device, g2 to -69 mV).
-*   Off current from an operating point at fast, en low: 130.6 nA with clk low, 134.3 nA
-*   with clk high (the replaced cell 129.3 / 133.0 nA).
-*   40 clocks, reltol 1e-3, gear, .tran 10n: runs through at tt and slow; 11621 / 11769 time
-*   points, 75184 / 74896 Newton iterations, 47.9 / 46.2 s (the replaced cell, run beside it:
-*   10839 / 11100 points, 58449 / 59681 iterations, 28.0 / 27.6 s: the added devices and the
-*   sharper edges cost time). With truncation control off (trtol 1e6, so steps of up to 10 ns
-*   span the edges) it runs through with 0 / 0 Newton step cuts (replaced cell 10 / 0).
 
 .subckt clkgen clk en ph1 ph1_b ph2 ph2_b ph1d ph1d_b ph2d ph2d_b ph1x ph1x_b ph1dx ph1dx_b ph2x ph2x_b ph2dx ph2dx_b ph1y ph1y_b ph1dy ph1dy_b ph2y ph2y_b ph2dy ph2dy_b latch leg leg_b vdd vss
 

@@ -5,9 +5,7 @@
 * The sequencer (rtl/munsdm_seq.sv) drives bias_en and int_rst through kit gates and reads
 * bias_ok; it sits beside munsdm_analog in the benches (Icarus through d_cosim, or its
 * synthesised gates).
-* Ports: inp inn input (common mode vcm, 0.8 V peak differential = full scale); vrefp vrefn
-* vcm bench references; clk 2.56 MHz; trim0..trim3 the a-trim code; bias_en (high: on),
-* int_rst (high: resonator held at r = 0); bias_ok (high: reference running); dout the bit.
+* Ports: doc/interfaces.md, section munsdm.
 .subckt munsdm_core inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst dout
 + ion_ota iop_ota ion_q vcmi vdd vss
 XCLK clk bias_en ph1 ph1_b ph2 ph2_b ph1d ph1d_b ph2d ph2d_b

@@ -3,22 +3,9 @@
 * switched-capacitor CMFB, and output current legs gated by leg/leg_b that add slew current
 * at the start of each phase.
 *
-* Ports
-*   vip vin   inputs (the virtual ground), common mode vcmi = 0.30 V
-*   vop von   outputs, common mode vcm; vop - von = +A (vip - vin): close the loop from vop
-*             to vin and from von to vip
-*   vsp vsn   CMFB sense inputs: wire vsp to the vop net and vsn to the von net in the parent
-*             (kept apart so that a bench can break the CM loop at the outputs)
-*   vcm       output common-mode reference (bench reference, vdd/2); only capacitors and
-*             switches load it
-*   ion       ion_ota: 5 uA sourced by bias into the NMOS diode XMNB (node 0.26 V tt,
-*             0.34 V slow)
-*   iop       iop_ota: 5 uA sunk by bias from the PMOS diode XMPB (node vdd - 0.40 V tt,
-*             vdd - 0.48 V slow)
-*   ph1 ph1_b ph2 ph2_b   clock phases and complements (CMFB: Cr across Cc in ph1,
-*             Cr refreshed between vcm and vbn in ph2)
-*   leg leg_b output current legs on while leg is high (first ~120 ns of ph1, ~40 ns of ph2)
-*   vdd vss   supply
+* Ports and figures: doc/interfaces.md and doc/blocks.md, section ota.
+* The modulator's benches simulate the drawn cell (layout/ota.tcl) as its C-only extraction;
+* this schematic is its LVS reference and the netlist of the model's own check.
 *
 * Currents (design): tail 60 uA, top sources 5 uA/side, sinks 35 uA/side (= 30 + 5);
 * the legs add 20 uA to the tail, 35 uA into each output and 45 uA to each sink, so that
@@ -36,7 +23,6 @@
 * Newton steps started (design note "ota: floating nodes of the output legs"). The legs'
 * gates sit on their own lines (vblp, vbln), RC-filtered copies of iop/ion, so that their
 * edges do not kick the core's bias lines.
-* Figures: see the end of this header.
 * With ion = iop = 0 every mirror gate goes to its off rail (the leg lines follow through
 * their 100 kOhm): all PMOS sources, NMOS sinks and bias branches are cut (power-down
 * current not yet measured).
@@ -52,22 +38,6 @@
 *   sigma(Vos) ~ sqrt(2 (0.16^2 + 0.42^2)) ~ 0.64 mV (tops and boosters add < 0.1 mV).
 *   The sink legs (90 um^2) add a DC error only while the legs are on.
 *
-* Figures (schematic; bench ota, signoff sim, corners tt / slow / fast; bias from the bias
-* cell, kit switches in the phase networks):
-*   gain 81.35 / 83.83 / 77.51 dB; gm 0.831 / 1.013 / 0.713 mS; swing (gain down to 60 dB)
-*   0.416 / 0.372 / 0.457 V per side; pm 89.2 / 103.0 / 86.2 deg (ugf 5.40 / 6.44 / 5.04 MHz);
-*   pm_hold 88.4 / 106.8 / 85.0 deg; pm_cm 66.1 / 70.4 / 68.5 deg (the hold phase's, where the
-*   sampling capacitors reach the bias cell's vcmi); slew current per side 40.4 / 38.8 /
-*   41.1 uA legs on, 4.65 / 4.36 / 4.81 uA legs off; supply current (vdd pin and ion)
-*   86.4 / 81.9 / 89.1 uA legs off, 178.3 / 169.8 / 183.1 uA legs on, 124.0 / 117.9 /
-*   127.6 uA average at the legs' duty (160 ns of 390.6 ns).
-*   Hold-phase transient (a scratch deck described in the design note named above: the OTA
-*   in its hold network with kit switches on clock phases, r = +-0.3 V per side, 10 clocks,
-*   plain ngspice, reltol 1e-3, gear): runs through at every
-*   corner; ion/iop move at most 1.2 / 3.1 mV (tt), 1.3 / 2.8 mV (slow), 1.2 / 2.6 mV (fast)
-*   within 30 ns of each leg edge (the first cut: 17.5 / 15.4 mV at tt); 117.6 uA
-*   average supply current at tt (the first cut 115.9 uA in the same run).
-
 .subckt ota vip vin vop von vsp vsn vcm ion iop ph1 ph1_b ph2 ph2_b leg leg_b vdd vss
 
 * ---- bias: diodes for the two input currents, cascode gate biases ----
@@ -86,7 +56,7 @@ XCDN  ion vss cap_cmim w=36.5u l=36.5u
 * (25.8u x 25.8u; with the legs' own gates ~2.5 pF, tau ~250 ns). At each leg edge the legs'
 * drains swing by up to 0.5 V and move their gates' charge by some 50-70 fC: straight on
 * ion/iop that kicked them by 8.5-20 mV (hold transient, tt, legs drain-switched but unfiltered);
-* through this filter ion/iop stay within 1.3 mV / 3.1 mV at every corner (end of this header).
+* through this filter ion/iop stay within a few mV (doc/blocks.md, section ota).
 XRLP  iop vblp vss rppd w=0.5u l=192u b=0
 XCLP  vblp vdd cap_cmim w=25.8u l=25.8u
 XRLN  ion vbln vss rppd w=0.5u l=192u b=0
@@ -129,8 +99,6 @@ XMPTS tail leg_b tls vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.
 * vip drives the fold node of the von side (vip up -> less current into foldn -> von down).
 XMP1  foldn vip tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=120p ad=120p ps=400u pd=400u
 XMP2  foldp vin tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=120p ad=120p ps=400u pd=400u
-* wire load estimate on the tail net (spans both 200 um devices)
-Cwt   tail vss 10f
 
 * ---- folding sinks (CMFB-controlled) and their legs ----
 * sinks: 14 NMOS units = 35 uA (= 30 + 5), L = 1 um for output resistance and matching;
@@ -146,8 +114,6 @@ XMNL1 nlsp vbln vss vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90
 XMNS1 foldp leg nlsp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNL2 nlsn vbln vss vss sg13_lv_nmos w=90u l=1u ng=18 as=27p ad=27p ps=90u pd=90u
 XMNS2 foldn leg nlsn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* wire load estimate on the CMFB control net (runs under both sink arrays)
-Cwc   vctl vss 10f
 
 * ---- output cascodes ----
 * NMOS cascodes, gain-boosted. The kit's lv NMOS has an Early voltage of only ~1 V even

@@ -20,32 +20,7 @@
 * Bias: ion_q (2 uA sourced by `bias`) into the diode Mb; each preamp tail mirrors it 1:1.
 * With ion_q at zero, the tails are off and the logic is static: leakage only.
 *
-* Figures (schematic; quant bench, i.e. summer + quantizer, bench clock phases, signoff sim):
-*                       tt       slow      fast
-*   decide_ns          6.36      6.56      6.25   (strobe to dp/dn, |v| = 0.95 mV; ph2d
-*                                                  itself rises 6 ns after the strobe)
-*   i_q_ua             6.05      4.13      8.52   (own vdd pin, 0.2 pF on each DAC select)
-*   offset_mv          0.05      0.05      0.05   (below the ramp's 0.18 mV step)
-*   sum_err_pct        0.96      0.93      0.87   (the summer's figure, with this load)
-* The kit-cell logic this replaces read 6.33 / 6.51 / 6.24 ns, 5.98 / 4.07 / 8.43 uA and the
-* same offset and sum error.
-* Scratch runs (copies of the quant deck): the latch's own decision (strobe to yp) 1.74 ns
-* at slow for 0.95 mV (1.57 ns before the tail precharge: lt now starts from vdd), both
-* preamp stages a gain of about 22 there; every node of the latch and the logic stays
-* within 75 mV of the rails at tt, except q and qb, which undershoot by 0.16 V for ~50 ps
-* while the RS latch flips (Miller coupling of a driven node; the kit latch it replaces:
-* 0.13 V, and its stack nodes isolated and kicked to 1.376 V and -0.21 V, the decision
-* NORs' drifting over ~1 us). With ion_q = 0, every phase low and the RS latch set, at fast:
-* 130 nA with sp = sn = 0 and 136 nA at vcm (the kit-cell logic: 139 and 145 nA).
-*
-* Ports
-*   sp sn     input (summer's summing nodes), common mode near vcm
-*   latch     strobe: high = regenerate (from ph1's fall to just before the next ph1)
-*   ph2d      delayed ph2: the DAC-select window
-*   ion_q     bias current input, 2 uA into a diode-connected NMOS
-*   dp dp_b dn dn_b   DAC selects, full swing, each drives about 0.2 pF
-*   dout      y, set after the decision, held through the next rising clk
-*   vdd vss
+* Ports and figures: doc/interfaces.md and doc/blocks.md, section quantizer.
 .subckt quantizer sp sn latch ph2d ion_q dp dp_b dn dn_b dout vdd vss
 
 * ---- bias ----

@@ -19,9 +19,13 @@
 * cap_cmim: C = 1.5 fF/um^2 * w*l + 0.04 fF/um * 2(w+l).
 * Schematic first cut: each capacitor is one instance; the layout splits them into units in
 * common centroid.
+* vss (last port): the substrate tap ring round the arrays, and every dummy unit, both of whose
+* plates the layout ties to it (layout/rescap.tcl: 42 dummies in the main array, 20 in each
+* trim array). A dummy with both plates on one net is dropped by LVS, so none is listed here.
+* In the extracted netlist vss also takes the bottom plates' capacitance to the substrate.
 .subckt rescap csl_p csr_p csl_n csr_n vgp vgn rp rn
 + c1l_p c1r_p c1l_n c1r_n c2al_p c2ar_p c2al_n c2ar_n c2bl_p c2br_p c2bl_n c2br_n
-+ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n
++ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n vss
 * Cs, 2.0 pF: 36.5 um square (1998 fF + 6 fF perimeter)
 XCSP csr_p csl_p cap_cmim w=36.46u l=36.46u
 XCSN csr_n csl_n cap_cmim w=36.46u l=36.46u

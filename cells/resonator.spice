@@ -8,7 +8,7 @@
 XOTA vgn vgp rp rn rp rn vcm ion iop ph1 ph1_b ph2 ph2_b leg leg_b vdd vss ota
 XCAP csl_p csr_p csl_n csr_n vgp vgn rp rn
 + c1l_p c1r_p c1l_n c1r_n c2al_p c2ar_p c2al_n c2ar_n c2bl_p c2br_p c2bl_n c2br_n
-+ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n rescap
++ ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n vss rescap
 XSW inp inn vrefp vrefn vcm vcmi rp rn vgp vgn
 + csl_p csr_p csl_n csr_n c1l_p c1r_p c1l_n c1r_n c2al_p c2ar_p c2al_n c2ar_n c2bl_p c2br_p c2bl_n c2br_n
 + ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n

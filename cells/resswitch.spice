@@ -18,6 +18,7 @@
 * mid-rail, slow: tau 21 ns, 8 tau in the 170 ns of settling). Switches at vcmi or the virtual
 * ground (0.30 V) are NMOS alone, with Vgs = vdd - 0.3 V.
 * Junction areas: as = ad = W * 0.34 um, ps = pd = 2 (W + 0.34 um) (one finger, no sharing).
+* Ports: doc/interfaces.md, section resswitch.
 .subckt resswitch inp inn vrefp vrefn vcm vcmi rp rn vgp vgn
 + csl_p csr_p csl_n csr_n c1l_p c1r_p c1l_n c1r_n c2al_p c2ar_p c2al_n c2ar_n c2bl_p c2br_p c2bl_n c2br_n
 + ctl_p tx_p ctl_n tx_n tb0_p tb1_p tb2_p tb3_p tb0_n tb1_n tb2_n tb3_n

@@ -16,7 +16,7 @@
 *   Ctot = 945 fF plus the preamp's input; only its sign is used, every ratio is kept.
 *   The Y half does the same one cycle later. Plate a is always driven and plate b sits at
 *   vcm whenever it is off the summing node, so no plate parasitic shifts d (an earlier
-*   version, which carried Cd's sampled plate over to the other summing node, had d 3.4 %
+*   version, which carried Cd's sampled plate over to the other summing node, had d
 *   high: doc/notes/summer-cd-parasitic.md).
 * End of ph1: the quantizer strobes at ph1's fall; ph1x (ph1y) then opens only plate b's
 *   vcm switch (signal-free charge), and every switch that touches a summing node or an
@@ -35,26 +35,10 @@
 * ph1 at vcm, so the charge drawn is differential: at most about
 * 0.53 pF x 0.31 V = 0.17 pC per side with |r| = 3.2 FS units.
 *
-* Figures (schematic; quant bench, summer + quantizer, 12 cycles of known x and r):
-*   sum_err_pct 0.96 (tt), 0.93 (slow), 0.87 (fast); attenuation 56.3 mV per FS unit at
-*   tt against 59.26 nominal (the preamp's input and the switches' junctions). The error
-*   is the preamp input's nonlinear capacitance (doc/notes/quantizer-input-capacitance.md):
-*   with a linear 15 fF load instead of the quantizer (tt, scratch copy of the deck) the
-*   fitted ratios are x : c : d = 1 : 1.996 : -1.000 and the error 0.4 % (Cc was then
-*   19.66 um; 19.67 um brings c to 2.000 by the sizes).
-*
-* Ports
-*   xp xn           input x (inp, inn), vcm +- 0.2 V at -6 dBFS
-*   rp rn           resonator state (OTA vop, von), vcm +- 0.32 V
-*   sp sn           summing nodes, to the quantizer's preamp
-*   vcm             reset level (vdd/2 bench reference); draws only switched charge
-*   ph1d ph1d_b     ph1 with the late falling edge, and complement
-*   ph1x ph1x_b     ph1 on ping-pong half X cycles (plate b of the X half to vcm)
-*   ph1dx ph1dx_b   ph1d on half X cycles
-*   ph1y ph1y_b     ph1 on half Y cycles
-*   ph1dy ph1dy_b   ph1d on half Y cycles
-*   ph2 ph2_b       reset phase and complement
-*   vdd vss         PMOS and NMOS bulks only: the summer draws no supply current
+* The quant bench's sum error is the preamp input's nonlinear capacitance
+* (doc/notes/quantizer-input-capacitance.md); Cc = 19.67 um square brings c to 2.000 by the
+* sizes.
+* Ports and figures: doc/interfaces.md and doc/blocks.md, section summer.
 .subckt summer xp xn rp rn sp sn vcm ph1d ph1d_b ph1x ph1x_b ph1dx ph1dx_b ph1y ph1y_b ph1dy ph1dy_b
 + ph2 ph2_b vdd vss
 

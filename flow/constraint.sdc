@@ -1,5 +1,6 @@
-# munsdm_seq timing constraints (read by the stock flow at every step, and again after the clock
-# tree by flow/post_cts.tcl; times in ns, capacitances in pF as the kit's Liberty).
+# munsdm_seq timing constraints
+# Read by the stock flow at every step, and again after the clock tree by flow/post_cts.tcl;
+# times in ns, capacitances in pF as the kit's Liberty.
 current_design munsdm_seq
 
 # 2.56 MHz bench clock (the flow's synthesis reads the period from the line 'set clk_period')

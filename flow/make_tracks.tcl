@@ -1,5 +1,6 @@
-# Routing tracks for munsdm_seq on ihp-sg13g2: the cells' grid, 0.48 um in x and 0.42 um in y,
-# on Metal1 to Metal5 (the platform's own tracks miss it); the top metals as the platform has them.
+# Routing tracks for munsdm_seq on ihp-sg13g2
+# The cells' grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5 (the platform's own
+# tracks miss it); the top metals as the platform has them.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

@@ -20,9 +20,16 @@
 #     bus per net in the gap -> a Metal5 collector per net in the same band (Via4);
 #   trim: the tops of a side's 16 units are one TopMetal1 sheet (tx); its bottoms run on Metal4
 #     buses south to Metal5 collectors.
-#   Each dummy's plates are tied together (Metal5 tab, TopVia1, TopMetal1), so it floats as
-#   one node and carries no device.
-# Pins: every port of cells/rescap.spice is a label on its collector's metal (or the tx sheet).
+#   Each dummy's plates are tied together (Metal5 tab, TopVia1, TopMetal1) and to vss: Via4 to
+#   Via1 stacked on the tab, then a Metal1 stub straight out to the nearest side of its array's
+#   tap ring (the main array's four centre-row dummies: one Metal1 line under that row, from
+#   the west side of the ring to the east side). A dummy is one device with both plates on vss.
+# vss: p+ substrate tap rings (0.8 um, Metal1 over them) on the outer edge of the dummies'
+#   slots, one round the main array and one round each trim array; the trim rings' north side
+#   is the main ring's south side. The rings are the cell's only substrate contact, so the
+#   plates' capacitance to the substrate extracts to vss.
+# Pins: every port of cells/rescap.spice is a label on its collector's metal (or the tx sheet);
+#   vss on the main ring's Metal1, at the north end of its west side.
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -100,6 +107,64 @@ proc topvias {cell x y} {
     }
 }
 
+# ---------------- vss: substrate tap ring, tied dummies ----------------
+set RW 0.80           ;# ring width: p+ 0.8 um with one 0.3 um contact row, as the OTA's tap strips
+set SW 0.50           ;# Metal1 stub width, dummy to ring
+
+# one side of a tap ring: p+ on the substrate, a contact row along its middle, Metal1 over it all
+proc tapbar {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    set xc [expr {($x1 + $x2)/2}]
+    set yc [expr {($y1 + $y2)/2}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect psc [expr {$x1 + 0.2}] [expr {$yc - 0.15}] [expr {$x2 - 0.2}] [expr {$yc + 0.15}]
+    } else {
+        rect psc [expr {$xc - 0.15}] [expr {$y1 + 0.2}] [expr {$xc + 0.15}] [expr {$y2 - 0.2}]
+    }
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# a tap ring whose inner edge is the box x1 y1 x2 y2
+proc tapring {x1 y1 x2 y2} {
+    global RW
+    tapbar [expr {$x1 - $RW}] [expr {$y1 - $RW}] [expr {$x2 + $RW}] $y1
+    tapbar [expr {$x1 - $RW}] $y2 [expr {$x2 + $RW}] [expr {$y2 + $RW}]
+    tapbar [expr {$x1 - $RW}] $y1 $x1 $y2
+    tapbar $x2 $y1 [expr {$x2 + $RW}] $y2
+}
+
+# dummy to vss: Via4 to Via1 stacked on the dummy's tab, 0.55 um south of its TopVia1's centre
+# (clear of that cut) and 0.3 um west of its plate (the Metal4 pad 0.3 um clear of bus 0 in the
+# main array, 0.95 um in the trim arrays), 0.5 um pads on Metal2 to Metal4 (0.25 um^2, over the
+# 0.144 um^2 minimum area), then a Metal1 stub straight to the ring's inner edge: west or east
+# (edge is an x), south or north (edge is a y); "-" draws no stub
+proc dumvss {cell x y side edge} {
+    global SW
+    set xs [expr {[platew $cell $x] - 0.3}]
+    set ys [expr {$y - 0.55}]
+    foreach m {metal2 metal3 metal4} {
+        rect $m [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.25}]
+    }
+    foreach v {via1 via2 via3 via4} { cut $v $xs $ys 0.15 }
+    set h [expr {$SW/2}]
+    switch $side {
+        W { rect metal1 $edge [expr {$ys - $h}] [expr {$xs + $h}] [expr {$ys + $h}] }
+        E { rect metal1 [expr {$xs - $h}] [expr {$ys - $h}] $edge [expr {$ys + $h}] }
+        S { rect metal1 [expr {$xs - $h}] $edge [expr {$xs + $h}] [expr {$ys + $h}] }
+        N { rect metal1 [expr {$xs - $h}] [expr {$ys - $h}] [expr {$xs + $h}] $edge }
+    }
+}
+
+# the ring side that a dummy at slot (c, r) ties to, in an array of nc x nr slots within its ring
+# of dummies; "-" for a dummy inside the array (the main array's centre row)
+proc ringside {c r nc nr} {
+    if {$c < 0} { return W }
+    if {$c >= $nc} { return E }
+    if {$r < 0} { return S }
+    if {$r >= $nr} { return N }
+    return -
+}
+
 # ---------------- main array ----------------
 # capacitor: top net, bottom net, unit cell
 set CAP(CIp)  {vgp rp u_main}
@@ -168,6 +233,17 @@ foreach n $BOTNETS {
     pin $n metal5 $XW [expr {$YB($n) - 0.5}] [expr {$XW + 1.0}] [expr {$YB($n) + 0.5}]
 }
 
+# the main array's tap ring on the outer edge of its dummies' slots (2.3 um west and east of
+# their Metal5, 0.36 um south and north), 2.2 um south of the first collector; the vss pin on
+# its west side, at the north end
+set MR [list [expr {-1.5*$PX}] [expr {-1.5*$PY}] [expr {8.5*$PX}] [expr {9.5*$PY}]]
+tapring {*}$MR
+lassign $MR mx1 my1 mx2 my2
+set MEDGE [dict create W $mx1 E $mx2 S $my1 N $my2 - 0]
+pin vss metal1 [expr {$mx1 - $RW}] [expr {$my2 - 2.0}] $mx1 $my2
+# the centre row's dummies (columns 0, 3, 4, 7): one Metal1 line under the row, ring to ring
+rect metal1 $mx1 [expr {4*$PY - 0.55 - $SW/2}] $mx2 [expr {4*$PY - 0.55 + $SW/2}]
+
 set YS [expr {-$PY/2}]   ;# south edge of row 0's slot
 for {set c -1} {$c <= 8} {incr c} {
     set x [expr {$c*$PX}]
@@ -177,6 +253,8 @@ for {set c -1} {$c <= 8} {incr c} {
         if {$k eq "DUM"} {
             place u_main $x $y
             dumtie u_main $x $y
+            set s [ringside $c $r 8 9]
+            dumvss u_main $x $y $s [dict get $MEDGE $s]
             continue
         }
         lassign $CAP($k) nt nb cell
@@ -225,6 +303,12 @@ foreach side {p n} xo [list 0.0 [expr {4*$PX}]] {
         rect metal5 $xw [expr {$TB($n) - 0.5}] $xe [expr {$TB($n) + 0.5}]
         pin $n metal5 $xw [expr {$TB($n) - 0.5}] [expr {$xw + 1.0}] [expr {$TB($n) + 0.5}]
     }
+    # the side's tap ring on the outer edge of its dummies' slots; its north side is the main
+    # ring's south side (6 um between the arrays' slots)
+    set TR [list [expr {$xo - 1.5*$TPX}] [expr {$TY0 - 1.5*$TPY}] [expr {$xo + 4.5*$TPX}] [expr {$my1 - $RW}]]
+    tapring {*}$TR
+    lassign $TR tx1 ty1 tx2 ty2
+    set TEDGE [dict create W $tx1 E $tx2 S $ty1 N $ty2]
     for {set c -1} {$c <= 4} {incr c} {
         set x [expr {$xo + $c*$TPX}]
         set used {}
@@ -234,6 +318,8 @@ foreach side {p n} xo [list 0.0 [expr {4*$PX}]] {
             if {$k eq "DUM"} {
                 place u_cu $x $y
                 dumtie u_cu $x $y
+                set s [ringside $c $r 4 4]
+                dumvss u_cu $x $y $s [dict get $TEDGE $s]
                 continue
             }
             if {$k eq "T"} { set cell u_ct; set nb ctl_$side } else { set cell u_cu; set nb tb${k}_$side }

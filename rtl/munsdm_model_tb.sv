@@ -1,5 +1,5 @@
-// munsdm_model_tb: stimulus and record around munsdm_model (the model stays free of stimulus,
-// so that the sequencer's logic bench can use it as it is).
+// munsdm_model_tb: stimulus and record around munsdm_model
+// The model stays free of stimulus, so that the sequencer's logic bench can use it as it is.
 //
 // The clock runs at 2.56 MHz (T = 390.625 ns), low from time 0, first rise at T/2. bias_en
 // rises at 10 ns; int_rst is held from then until the rise of clock +rst (default 2); clock 0

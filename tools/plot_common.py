@@ -1,3 +1,4 @@
+# plot_common: shared parts of the datasheet plots
 """Shared parts of the datasheet plot scripts (tools/plot_*.py): their command line, the model
 run's parameters, and the 640 x 400 figure and its PNG.
 

@@ -106,6 +106,10 @@ input-referred offset is 0.5 mV at the corners (the bench's 2 mV steps resolve i
 -4.3 to +10.6 mV over the five mismatch samples (through the model's fit): the loop shapes it as
 it does the quantization error, but it is far above the plan's budget (see `signoff/pending`).
 
+Further figures of each block and bench, each with its run (the clock generator's timing, the
+reference's settling, scratch runs and the cells they replaced), are in the block figures
+document; the cells' ports are in the block interfaces, section Cell ports.
+
 ## Model
 
 `rtl/munsdm_model.sv` is a real-number SystemVerilog model of the loop, per clock: charge
@@ -127,7 +131,7 @@ the transistors' own error against the input 0.107 % FS, the model's about 0.10 
 ## Area
 
 Drawn (the blocks' own layouts, `make layout`; bounding boxes from `tools/layout_png.py`):
-block 1b, the capacitor array (rescap), 326.90 x 431.82 um = 0.141 mm^2; block 1a, the OTA,
+block 1b, the capacitor array (rescap, with its substrate tap ring), 327.73 x 431.82 um = 0.142 mm^2; block 1a, the OTA,
 209.98 x 267.20 um = 0.056 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
 1.5 fF/um^2) and devices: bias (4,200 um^2 of capacitors), summer (1,600), clkgen (800), the
 switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices; the sequencer through
