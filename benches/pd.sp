@@ -6,7 +6,19 @@
 * half-period (a kit mux holds it): run 1 with clk high (en falls at 5.15 us, clock held high
 * from 5.09 us), run 2 with clk low (en falls at 5.35 us, clock held low from 5.28 us). No clock
 * edge follows en's fall, so only en itself can power the macro down. i_ua is the larger of the
-* two mean currents from 25 to 30 us (a transient, not an operating point).
+* two mean currents from 25 to 30 us (a transient, not an operating point), from the one source
+* Vdd that feeds the whole macro.
+* The split per block: the macro (munsdm_analog, cells/munsdm.spice) is written out here as its
+* two instances, the reference XBIAS and the loop XCORE (munsdm_core, whose blocks take their
+* supplies on ports of their own), and the sequencer's gates are XSEQ. Each block's supply
+* comes from vdd through a 0 V source of its own (VABIAS ... VASEQ), so the blocks' currents
+* are the currents into their own supply pins and add up to i(Vdd) exactly (Vdd also feeds
+* trim3's 1 kOhm tie, which carries only a gate's leakage). For the run that sets i_ua the deck
+* prints each block's mean over the same 25-30 us as i_<block>_ua, and their sum as
+* i_blocks_ua. A block's figure holds what its own devices draw from vdd, also where that
+* current leaves through another block (for instance into a node that the next block holds).
+* rshunt and gmin (below) draw 0.1 nA per volt on each node from whichever source holds it,
+* most from vdd: they are part of every figure here, not of the circuit.
 .include $ROOT/cells/resonator.spice
 .include $ROOT/cells/munsdm.spice
 .include $ROOT/build/rtl/munsdm_seq_gates.spice
@@ -51,8 +63,18 @@ Rt3 trim3 vdd 1k
 Rt2 trim2 vss 1k
 Rt1 trim1 vss 1k
 Rt0 trim0 vss 1k
-XSEQ clk en bias_ok bias_en int_rst valid vdd vss munsdm_seq_gates
-XDUT inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst bias_ok dout vdd vss munsdm_analog
+XSEQ clk en bias_ok bias_en int_rst valid vdd_seq vss munsdm_seq_gates
+* the macro, as munsdm_analog wires it, each block on its own supply ammeter
+XBIAS bias_en ion_ota iop_ota ion_q vcmi bias_ok vdd_bias vss bias
+XCORE inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst dout
++ ion_ota iop_ota ion_q vcmi vdd_clk vdd_ota vdd_sw vdd_sum vdd_q vss munsdm_core
+VABIAS vdd vdd_bias 0
+VACLK vdd vdd_clk 0
+VAOTA vdd vdd_ota 0
+VASW vdd vdd_sw 0
+VASUM vdd vdd_sum 0
+VAQ vdd vdd_q 0
+VASEQ vdd vdd_seq 0
 XLD1 dout_h dout vddb vss sg13g2_inv_1
 XLD2 valid_h valid vddb vss sg13g2_inv_1
 * reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4
@@ -68,7 +90,7 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 .tran 10n 30u
 .control
 set num_threads=1
-save i(vdd) v(clk) v(en)
+save i(vdd) v(clk) v(en) i(vabias) i(vaclk) i(vaota) i(vasw) i(vasum) i(vaq) i(vaseq)
 run
 * a run counts only if its transient reached 30 us: a stopped run prints no figure
 let e1 = time[length(time)-1]
@@ -77,6 +99,35 @@ let i1 = 0
 let c1 = 0
 meas tran i1 avg i(vdd) from=25u to=30u
 meas tran c1 find v(clk) at=20u
+* each block's supply current over the same window, carried like i1
+let b1bias = 0
+meas tran b1bias avg i(vabias) from=25u to=30u
+let hbias = b1bias*1e6
+set hbiasv = "$&hbias"
+let b1clkgen = 0
+meas tran b1clkgen avg i(vaclk) from=25u to=30u
+let hclkgen = b1clkgen*1e6
+set hclkgenv = "$&hclkgen"
+let b1ota = 0
+meas tran b1ota avg i(vaota) from=25u to=30u
+let hota = b1ota*1e6
+set hotav = "$&hota"
+let b1resswitch = 0
+meas tran b1resswitch avg i(vasw) from=25u to=30u
+let hresswitch = b1resswitch*1e6
+set hresswitchv = "$&hresswitch"
+let b1summer = 0
+meas tran b1summer avg i(vasum) from=25u to=30u
+let hsummer = b1summer*1e6
+set hsummerv = "$&hsummer"
+let b1quantizer = 0
+meas tran b1quantizer avg i(vaq) from=25u to=30u
+let hquantizer = b1quantizer*1e6
+set hquantizerv = "$&hquantizer"
+let b1seq = 0
+meas tran b1seq avg i(vaseq) from=25u to=30u
+let hseq = b1seq*1e6
+set hseqv = "$&hseq"
 * the first run's measures leave with its plot: carry them in variables
 let ih = -i1*1e6
 set ihv = "$&ih"
@@ -90,6 +141,20 @@ let i2 = 0
 let c2 = 0
 meas tran i2 avg i(vdd) from=25u to=30u
 meas tran c2 find v(clk) at=20u
+let b2bias = 0
+meas tran b2bias avg i(vabias) from=25u to=30u
+let b2clkgen = 0
+meas tran b2clkgen avg i(vaclk) from=25u to=30u
+let b2ota = 0
+meas tran b2ota avg i(vaota) from=25u to=30u
+let b2resswitch = 0
+meas tran b2resswitch avg i(vasw) from=25u to=30u
+let b2summer = 0
+meas tran b2summer avg i(vasum) from=25u to=30u
+let b2quantizer = 0
+meas tran b2quantizer avg i(vaq) from=25u to=30u
+let b2seq = 0
+meas tran b2seq avg i(vaseq) from=25u to=30u
 let e1 = $e1v
 let i_high_ua = $ihv
 let c1 = $c1v
@@ -101,6 +166,33 @@ if (e1 ge 29.99e-6) & (e2 ge 29.99e-6)
   echo "clk_held_high_v = $&c1"
   echo "clk_held_low_v = $&c2"
   echo "i_ua = $&i_ua"
+* the split of the run that sets i_ua (the clock held high if its current is the larger)
+  if i_high_ua ge i_low_ua
+    let i_bias_ua = $hbiasv
+    let i_clkgen_ua = $hclkgenv
+    let i_ota_ua = $hotav
+    let i_resswitch_ua = $hresswitchv
+    let i_summer_ua = $hsummerv
+    let i_quantizer_ua = $hquantizerv
+    let i_seq_ua = $hseqv
+  else
+    let i_bias_ua = b2bias*1e6
+    let i_clkgen_ua = b2clkgen*1e6
+    let i_ota_ua = b2ota*1e6
+    let i_resswitch_ua = b2resswitch*1e6
+    let i_summer_ua = b2summer*1e6
+    let i_quantizer_ua = b2quantizer*1e6
+    let i_seq_ua = b2seq*1e6
+  end
+  let i_blocks_ua = i_bias_ua + i_clkgen_ua + i_ota_ua + i_resswitch_ua + i_summer_ua + i_quantizer_ua + i_seq_ua
+  echo "i_bias_ua = $&i_bias_ua"
+  echo "i_clkgen_ua = $&i_clkgen_ua"
+  echo "i_ota_ua = $&i_ota_ua"
+  echo "i_resswitch_ua = $&i_resswitch_ua"
+  echo "i_summer_ua = $&i_summer_ua"
+  echo "i_quantizer_ua = $&i_quantizer_ua"
+  echo "i_seq_ua = $&i_seq_ua"
+  echo "i_blocks_ua = $&i_blocks_ua"
 else
   echo "pd: a transient stopped before 30 us (clk high: $&e1 s, clk low: $&e2 s): no figure"
 end

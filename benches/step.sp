@@ -107,7 +107,7 @@ XDNB dn_b dn vdd vss sg13g2_inv_1
 
 XRES inp inn vrefp vrefn vcm vcmi rp rn ion_ota iop_ota
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph1x ph1dx ph1dx_b ph2x ph2dx ph2dx_b
-+ ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b leg leg_b dp dp_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vss resonator
++ ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b leg leg_b dp dp_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vdd vss resonator
 XSUM inp inn rp rn sp sn vcm ph1d ph1d_b ph1x ph1x_b ph1dx ph1dx_b ph1y ph1y_b ph1dy ph1dy_b
 + ph2 ph2_b vdd vss summer
 * the quantizer's preamp input, 15 fF per summing node (its linear equivalent, quant bench)

@@ -105,7 +105,7 @@ Vdn dn 0 0
 Vdnb dn_b 0 {vdd}
 XRES inp inn vrefp vrefn vcm vcmi rp rn ion iop
 + ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b ph1x ph1dx ph1dx_b ph2x ph2dx ph2dx_b
-+ ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b leg leg_b ph2d ph2d_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vss resonator
++ ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b leg leg_b ph2d ph2d_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vdd vss resonator
 * the summer's load on r (Cc and one Cd half, 0.87 pF per side, to vcm)
 XCLP rp vcm cap_cmim w=24.1u l=24.1u
 XCLN rn vcm cap_cmim w=24.1u l=24.1u

@@ -50,7 +50,7 @@ VAN ion_ota_b ion_ota 0
 VAP iop_ota iop_ota_b 0
 VAQ ion_q_b ion_q 0
 XCORE inp inn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 bias_en int_rst dout
-+ ion_ota iop_ota ion_q vcmi vdd vss munsdm_core
++ ion_ota iop_ota ion_q vcmi vdd vdd vdd vdd vdd vss munsdm_core
 XLD1 dout_h dout vdd vss sg13g2_inv_1
 XLD2 valid_h valid vdd vss sg13g2_inv_1
 * reltol 1e-3 (ngspice's default) in this whole-modulator deck: the configuration's 1e-4

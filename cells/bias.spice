@@ -15,8 +15,9 @@
 *   for a few tens of ns); a plain follower MNP sources when vcmi falls.
 * Start-up: per loop, a weak pull-up against a copy of the loop's current; with the loop at
 *   zero the node goes high and an NMOS pulls the loop's PMOS gate down.
-* Power-down: en low pulls every PMOS gate to vdd and every NMOS gate to vss; no branch keeps a
-*   path from vdd to vss except through an off long PMOS.
+* Power-down: en low pulls every PMOS gate to vdd and every NMOS gate to vss, and the iop_ota
+*   line to vdd (so the OTA's PMOS mirrors are off); no branch keeps a path from vdd to vss
+*   except through an off long PMOS or an off NMOS sink.
 
 .subckt bias en ion_ota iop_ota ion_q vcmi bias_ok vdd vss
 
@@ -143,6 +144,16 @@ XIOK2 bias_ok okb vdd vss sg13g2_inv_1
 XSW1 pp en vdl vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW2 cp en vdl vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW3 vgp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* iop_ota to vdd while en is low. Without it the node was held only by the OTA's PMOS diode
+* against this block's off iop_ota sink (XMNO1, XMNO1C), whose leakage left it 0.115 V below vdd,
+* and the OTA's PMOS sources (about 33 times the diode's width) mirrored that: the OTA drew
+* 0.897 uA with the macro powered down, 0.103 uA with this switch (scratch copy of the
+* power-down deck with an ammeter on each block's supply, initial solution with en low, fast;
+* block 1 extracted, the rest schematic; doc/notes/pd-current-split.md). The sink's own leakage
+* now goes through this switch (startup bench i_off_na at fast 45.1 -> 84.2 nA). 0.3 um / 0.13 um
+* as the other switches: it carries only leakage, and while en is high it is off with iop_ota
+* about 0.4 V below vdd (startup bench: the delivered currents as before at every corner)
+XSW4 iop_ota en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * NMOS gates, follower gate, start-up nodes, vcmi and okn to vss while en is low
 XSW5 nn en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSW6 ca en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

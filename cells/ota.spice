@@ -161,12 +161,24 @@ XMPL2 tpsn vblp vdd vdd sg13_lv_pmos w=87.5u l=0.5u ng=14 as=26.3p ad=26.3p ps=8
 XMPW2 von leg_b tpsn vdd sg13_lv_pmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * ---- switched-capacitor CMFB ----
-* Cc (1 pF each, 25.8u x 25.8u) couple the outputs to vctl; with ~0.7 pF of sink gates
-* on vctl the CM sense gain is ~0.7. Cr (0.25 pF, 12.9u x 12.9u) hold vcm - vbn: in
-* ph2 they are charged between vcm and vbn, in ph1 they are put across Cc, so that in
+* Cc (0.5 pF each, 18.26u x 18.26u) couple the outputs to vctl; against the sinks' gates on
+* vctl (0.66 pF, XMN1 + XMN2 at 35 uA and vds 0.15 V, tt, a plain ngspice AC run) the CM sense
+* gain is ~0.6 (~0.7 in ph1, with Cr across Cc). Cr (0.25 pF, 12.9u x 12.9u) hold vcm - vbn:
+* in ph2 they are charged between vcm and vbn, in ph1 they are put across Cc, so that in
 * steady state vctl - vbn = vocm - vcm.
-XCCP  vctl vsp cap_cmim w=25.8u l=25.8u
-XCCN  vctl vsn cap_cmim w=25.8u l=25.8u
+* The CM error left after each clock from power-up is about Cc/(Cc + Cr), less with the sinks'
+* gates on vctl: 0.54-0.63 per clock here, 0.72-0.77 with the first cut's 1 pF (wake deck at
+* fast, first wake). At the valid flag the output common mode was 2.78 / 4.72 / 2.06 mV off its
+* settled value (tt / slow / fast) against 9.59 / 6.47 / 15.62 mV with 1 pF (wake bench, signoff
+* sim --samples 0, drawn cell extracted; design note "Wake: output common mode at the valid
+* flag"). Cc also loads the outputs: with 0.5 pF the ota bench at tt (extracted) reads ugf
+* 5.50 MHz (5.13 with 1 pF), CM ugf 9.57 MHz and pm_cm 73.3 deg (12.23 MHz, 69.4 deg).
+* Against it, with r held at 3.2 FS units the hold bench's output common mode sits 8-10 mV
+* further from vcm (39.2 against 29.9 mV at tt) and its recharge error is 0.1-0.2 % of r worse.
+* Cc, not Cr, was made smaller (a larger Cr was not run): a larger Cr would add to the charge
+* that the outputs deliver in ph1 (Cr x r/2 per side) and to the kick on ion in ph2.
+XCCP  vctl vsp cap_cmim w=18.26u l=18.26u
+XCCN  vctl vsn cap_cmim w=18.26u l=18.26u
 XCRP  crpa crpb cap_cmim w=12.9u l=12.9u
 XCRN  crna crnb cap_cmim w=12.9u l=12.9u
 * transmission gates 2u/0.13u NMOS + 4u/0.13u PMOS: ~80 kOhm at mid-rail at the slow corner,

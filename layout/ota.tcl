@@ -369,13 +369,13 @@ set x [capcell 4 ota_ccln 25.8 25.8 $x $yb vbln vss]
 set Y [channel 4 [expr {$yb + 36.5 + 1.2 + 4.0}]]
 set yb [expr {$Y + 2.0}]
 set x 3.0
-set x [capcell 5 ota_cccp 25.8 25.8 $x $yb vctl vsp]
-set x [capcell 5 ota_cccn 25.8 25.8 $x $yb vctl vsn]
+set x [capcell 5 ota_cccp 18.26 18.26 $x $yb vctl vsp]
+set x [capcell 5 ota_cccn 18.26 18.26 $x $yb vctl vsn]
 set x [capcell 5 ota_ccrp 12.9 12.9 $x $yb crpa crpb]
 set x [capcell 5 ota_ccrn 12.9 12.9 $x $yb crna crnb]
 set x [capcell 5 ota_cckp 6.22 6.22 $x $yb leg vblp]
 set x [capcell 5 ota_cckn 5.03 5.03 $x $yb leg_b vbln]
-set Y [channel 5 [expr {$yb + 25.8 + 1.2 + 4.0}]]
+set Y [channel 5 [expr {$yb + 18.26 + 1.2 + 4.0}]]   ;# the row's tallest: Cc
 
 # ---------------- tracks and trunks ----------------
 set PORTS {vip vin vop von vsp vsn vcm ion iop ph1 ph1_b ph2 ph2_b leg leg_b vdd vss}

@@ -53,7 +53,7 @@ T_CLK = 390.625e-9      # clock period at 2.56 MHz
 T_PHASE = T_CLK / 2 - 8e-9
 C_WIRE = 0.3e-12        # the OTA output's wire load, as the ota bench estimates it
 C_VG = 50e-15           # virtual-ground parasitic (wires, open switches' junctions), as the ota bench
-CMFB_CC_UM = 25.8       # cells/ota.spice: XCCP/XCCN, vctl to the sensed output (side of a square)
+CMFB_CC_UM = 18.26      # cells/ota.spice: XCCP/XCCN, vctl to the sensed output (side of a square)
 CMFB_CR_UM = 12.9       # cells/ota.spice: XCRP/XCRN, the switched reference capacitor
 SUMMER = (70e-15, 583e-15, 292e-15)   # Cx, Cc, Cd of the summer (architecture, block 2)
 # bias_ok's delay after en: not fitted. The reference settles within 0.5 to 0.8 us at every

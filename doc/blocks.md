@@ -11,7 +11,21 @@ Corners are tt / slow / fast unless a row says otherwise.
 Schematic of the OTA before its two estimated wire loads (10 fF on the tail and on the CMFB
 control node) left it for the drawn cell; bench ota (signoff sim, corners tt / slow / fast;
 bias from the bias cell, kit switches in the phase networks), run not recorded in the source.
-The sign-off's figures on the drawn cell's extraction are in the README's results table.
+The drawn cell's extraction is judged by its own sign-off (signoff/ota.toml); the modulator's
+sign-off in the README's results table simulates the schematic (signoff/pending, ota_in_loop).
+The table's CM and loop rows predate the CMFB's Cc of 0.5 pF (1 pF then).
+
+Drawn cell extracted, CMFB Cc 1 pF (the cell before) and 0.5 pF (now): bench ota, `signoff sim
+signoff/munsdm.toml ota --corner tt --samples 0 -j 1`, tt only (design note "Wake: output
+common mode at the valid flag"). Gain (81.40 dB), slew currents and supply current are the
+same with both.
+
+| figure, tt | Cc 1 pF | Cc 0.5 pF |
+|---|---|---|
+| pm, deg (ugf, MHz) | 86.18 (5.13) | 85.92 (5.50) |
+| pm_hold, deg (ugf_hold, MHz) | 84.54 (5.56) | 84.48 (5.70) |
+| pm_cm_int, deg (ugf_cm_int, MHz) | 75.40 (12.23) | 78.45 (9.57) |
+| pm_cm, deg: the hold phase's (ugf_cm_hold, MHz) | 69.40 (21.61) | 73.26 (20.13) |
 
 | figure | tt / slow / fast |
 |---|---|

@@ -1,10 +1,12 @@
 # Crossings: the blocks' shortest benches at corners the specification's three do not cross
 
-Run once, outside CI: `signoff sim signoff/crossings.toml ota startup quant --out build/crossings
--j 2` (the `make crossings` target runs these and the step and hold benches), 2026-12-24, on the
-schematic, on the circuits of commit ab7f1a4. The step and hold benches were not run at these
-corners (left out to give the CI run of that commit the machine's cores); the resonator, the
-clock generator and the whole loop have no crossing result yet.
+Two runs, outside CI, both on 2026-12-24. The first: `signoff sim signoff/crossings.toml ota
+startup quant --out build/crossings -j 2` (the `make crossings` target runs these and the step
+and hold benches), on the schematic, on the circuits of commit ab7f1a4; its figures are the first
+table. The second: `signoff sim signoff/crossings.toml step hold --out build/crossings -j 2`, on
+the circuits of commit 3553f2e, with block 1 (ota, rescap) as its drawn layout's C-only
+extraction (the configuration's [[cell]] keys) and every other block on its schematic; its
+figures are in the section "Step and hold". The whole loop (the ramp) has no crossing result.
 
 Corners (signoff/crossings.toml):
 
@@ -35,3 +37,28 @@ against 4.96-5.00 uA at the specification's three corners, where devices and pas
 together and cancel. The reference's current is set through an rppd resistor, so its corner
 comes straight through; the OTA's slew and the legs' current (hold_recharge) scale with it.
 Listed in signoff/pending (bias_passives).
+
+## Step and hold
+
+Second run (above). For comparison, the same step bench at tt on the same circuits (`signoff sim
+signoff/munsdm.toml step --corner tt --samples 0`): kick_err_pct 0.221, track_err 1.696e-3 FS,
+dac_err_pct 0.0196.
+
+| figure (row) | ss_cold_hv | ff_hot_lv | ss_passives_bcs | ff_passives_wcs | bound |
+|---|---|---|---|---|---|
+| step.kick_err_pct (step_kick) | 0.638 | 0.255 | 2.582 | 2.076 | <= 1 |
+| step.track_err, FS (step_track) | 1.555e-3 | 1.857e-3 | 1.616e-3 | 1.663e-3 | <= 1e-4 |
+| step.dac_err_pct (step_dac) | 0.0224 | 0.0052 | 0.0388 | 0.0144 | <= 1 |
+| hold.recharge_err (hold_recharge) | 0.1407 | 0.1437 | 0.0773 | 0.2053 | <= 1e-3 |
+| hold.vocm_err_mv | 33.2 | 28.7 | 37.3 | 22.8 | - |
+
+Three rows fail here. step_track fails at every crossed corner as it does at tt on the extracted
+array: the drawn capacitor array couples the OTA's outputs onto Cs's driven plates (about 80 fF
+each side in the extraction), and the outputs are still recharging the hold capacitors when the
+input switch opens (design note on the sampling capacitor's coupling). hold_recharge fails at
+every corner, crossed or not (signoff/pending); with fast devices and slow passives it is at its
+worst, 0.205, where the bias currents, and with them the legs' slew current, are 20 % low
+(bias_passives). step_kick misses with the passives against the devices in both directions
+(2.58 % and 2.08 %), as it misses at the specification's slow corner; its cause is not found
+(signoff/pending).
+

@@ -131,7 +131,7 @@ the transistors' own error against the input 0.107 % FS, the model's about 0.10 
 ## Area
 
 Drawn (the blocks' own layouts, `make layout`; bounding boxes from `tools/layout_png.py`):
-block 1b, the capacitor array (rescap, with its substrate tap ring), 327.73 x 431.82 um = 0.142 mm^2; block 1a, the OTA,
+block 1b, the capacitor array (rescap, with its substrate tap ring and Cs's vss shields), 331.70 x 451.92 um = 0.150 mm^2; block 1a, the OTA,
 209.98 x 267.20 um = 0.056 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
 1.5 fF/um^2) and devices: bias (4,200 um^2 of capacitors), summer (1,600), clkgen (800), the
 switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices; the sequencer through

@@ -170,7 +170,9 @@ The switches of the resonator's capacitors; the plate nodes go to the capacitor 
 ### munsdm
 
 `munsdm_core` is the loop fed by the bias currents and vcmi on ports; `munsdm_analog` is
-`munsdm_core` with its bias reference.
+`munsdm_core` with its bias reference. `munsdm_core` takes each block's supply on a port of its
+own, so that a bench can read each block's supply current (the power-down bench does);
+`munsdm_analog`, the macro, ties them and the reference's supply to its one pin vdd.
 
 | port | dir | in | what |
 |---|---|---|---|
@@ -183,4 +185,5 @@ The switches of the resonator's capacitors; the plate nodes go to the capacitor 
 | bias_ok | out | munsdm_analog | high: reference running |
 | dout | out | both | the bit |
 | ion_ota, iop_ota, ion_q, vcmi | in | munsdm_core | from `bias` (Bias currents and Supplies and references, above) |
-| vdd, vss | supply | both | |
+| vdd, vss | supply | munsdm_analog | the macro's one supply pin |
+| vdd_clk, vdd_ota, vdd_sw, vdd_sum, vdd_q, vss | supply | munsdm_core | the supplies of clkgen, ota, resswitch, summer and quantizer (one net in munsdm_analog) |
