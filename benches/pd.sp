@@ -86,8 +86,10 @@ XLD2 valid_h valid vddb vss sg13g2_inv_1
 * KLU, as in the ramp deck. This deck stopped on "timestep too small" (trouble at vcm) with the
 * sparse solver and with KLU while its clock came through a kit mux, and with the sparse solver
 * with the clock made by the source itself; this clock with KLU is the combination that ran
-* through (doc/notes/pd-deck-stops.md).
-.tran 10n 30u
+* through (doc/notes/pd-deck-stops.md). With the OTA's CMFB Cc at 0.5 pF it stopped again (4.70 us,
+* trouble at vcm; with a 2 ns maximum step at 5.15 us, at en's fall); with a 1 ns maximum step, as
+* the ramp deck's, it runs through (about 25 min on one thread at fast).
+.tran 10n 30u 0 1n
 .control
 set num_threads=1
 save i(vdd) v(clk) v(en) i(vabias) i(vaclk) i(vaota) i(vasw) i(vasum) i(vaq) i(vaseq)

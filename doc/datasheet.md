@@ -3,9 +3,10 @@
 Second-order single-bit switched-capacitor delta-sigma modulator for a microcontroller's voice
 input, IHP SG13G2, sg13_lv devices. Each figure below names where it comes from: the
 **schematic** (hand-written SPICE with estimated junction areas and wire loads, simulated in
-ngspice), the **model** (rtl/munsdm_model.sv fitted to those schematic simulations at the same
-corner; block 1's extraction is not yet in the loop, so no figure is from an extracted loop), or
-a drawn block's own **extraction** (Area, and the OTA's drawn gain). Figures without a run named
+ngspice; since commit a8c5d70 every bench of the modulator simulates the capacitor array,
+block 1b, as its drawn layout's C-only extraction and the OTA, block 1a, as its schematic), the
+**model** (rtl/munsdm_model.sv fitted to those simulations at the same corner), or a drawn
+block's own **extraction** (Area, and the OTA's drawn gain). Figures without a run named
 are from the sign-off run named in the README's results table.
 
 ## Design
@@ -58,7 +59,11 @@ The README's results table is the sign-off's own (every row with its corner and 
 Model figures per corner, from the model command (`signoff sim signoff/munsdm.toml model` and
 the same command run on the mismatch samples' headers, scratch runs of the committed code; the
 sign-off run of 702d4ea printed the same code, eps and SNDR at every corner and sample); model
-fitted to the schematic of every block; the noise is a .noise estimate:
+fitted to the schematic of every block, before the capacitor array's extraction came into the
+benches; the noise is a .noise estimate. The sign-off run of a8c5d70 (array extracted) picked
+code 9 at tt, slow, fast and samples 1, 2, 4, code 10 at samples 3 and 5; eps at the code
+7.48e-4 / 6.89e-4 / 8.68e-4 at tt / slow / fast, 8.6e-4 to 9.3e-4 over the samples; SNDR 67.49 /
+68.98 / 66.79 dB, 66.76 to 67.55 dB over the samples:
 
 | run | A0, dB | GBW ph2, MHz | slew ph2, V/us | r_clip, FS | comparator offset, FS at v | noise, V^2 in band (.noise estimate) | code | eps at code | SNDR, dB |
 |---|---|---|---|---|---|---|---|---|---|
@@ -84,24 +89,28 @@ Bench figures without a row, from the sign-off run (schematic):
 | OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.40 | 6.44 | 5.04 |
 | OTA input gm, mS (`ota.gm_ms`; plan: >= 0.8) | 0.83 | 1.01 | 0.71 |
 | OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 124.0 | 117.9 | 127.6 |
-| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4) | 4.4e-4 | no figure (the deck stops) | 6.2e-4 |
-| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 2.63e-4 | no figure | 2.52e-4 |
+| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4; see below) | 3.08e-3 | no figure (the deck stops) | 3.55e-3 |
+| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 3.13e-4 | no figure | 3.24e-4 |
 | bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 5.00, 4.98, 2.00 |
 | bias own current, uA (`startup.i_bias_ua`) | 10.58 | 9.93 | 11.15 |
-| bias off current, nA (`startup.i_off_na`) | 9.3 | 0.26 | 45.1 |
+| bias off current, nA (`startup.i_off_na`) | 10.5 | 0.36 | 84.2 |
 | vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.300 |
 | in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.8e-9 | 7.2e-9 | 1.26e-8 |
 | of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.1e-9 | 5.9e-9 | 1.04e-8 |
 | SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.8 | 68.7 | 66.9 |
 | the same from the white terms alone, dB (`noise.sndr_white_db`) | 71.8 | 72.2 | 71.4 |
-| hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.078 | 0.124 | 0.060 |
-| ramp: sinc3 tracking error, % FS (`ramp.err_pct`) | 0.107 | no figure (stops at 59 us) | 2.31 |
-| ramp: supply power, uW (`ramp.power_uw`) | 189.2 | no figure | 213.2 |
+| hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.084 | 0.123 | 0.058 |
+| ramp: sinc3 tracking error, % FS (`ramp.err_pct`) | 0.165 | 0.192 | 0.263 |
+| ramp: supply power, uW (`ramp.power_uw`) | 189.2 | 206.3 | 213.1 |
 
-Ramp over three mismatch samples at tt: err_pct 0.61 to 0.88 % FS, 175.0 to 180.8 uW. The noise
+Ramp over three mismatch samples at tt: err_pct 0.36 to 0.95 % FS, 176.0 to 184.7 uW. The noise
 figures are a .noise estimate of the two phase networks (benches/noise.sp), not a loop
-simulation. The power-down current at fast is 1.364 uA with the clock held low and 1.353 uA held
-high (limit 1 uA). The trim at slow gives no figure (its deck stops). The quantizer's
+simulation. The power-down current at fast is 0.765 uA (limit 1 uA; `signoff sim
+signoff/munsdm.toml pd --corner fast` on a8c5d70 with the deck's 1 ns maximum step; per block in
+doc/notes/pd-current-split.md). With the drawn array the trim bench's eps rises on 9 of its 15
+steps at tt and fast and lies far above the model's (3.08e-3 at code 8 at tt against the model's
+about 4.7e-4): its cause is open (`signoff/pending`, trim_monotonic); the trim at slow gives no
+figure (its deck stops). The quantizer's
 input-referred offset is 0.5 mV at the corners (the bench's 2 mV steps resolve it to 1 mV) and
 -4.3 to +10.6 mV over the five mismatch samples (through the model's fit): the loop shapes it as
 it does the quantization error, but it is far above the plan's budget (see `signoff/pending`).
@@ -123,16 +132,19 @@ parameters, at the corner and mismatch sample that the sign-off gives, from the 
 the quantizer bench (benches/quant.sp) and the noise bench (benches/noise.sp), each run through
 the corner's header and netlist. The trim is picked on the model fitted at 27 C and 1.2 V for the
 corner's process and sample, and held at the corner's temperature and supply. The model's eps
-per code agrees with the trim bench's at tt (eps_code_tt.png): 4.2e-4 against 4.4e-4 at code 8.
+per code agreed with the trim bench's at tt on the all-schematic circuits of 702d4ea
+(eps_code_tt.png): 4.2e-4 against 4.4e-4 at code 8; with the drawn array they disagree (Results,
+above).
 Against the transistors' ramp at tt (the ramp bench's deck, run by the model command itself),
-the sinc3 outputs agree within 0.153 % FS (row model_agree, limit 0.5; sign-off run of 702d4ea;
-the transistors' own error against the input 0.107 % FS, the model's about 0.10 % FS).
+the sinc3 outputs agree within 0.177 % FS (row model_agree, limit 0.5; sign-off run of a8c5d70;
+the transistors' own error against the input 0.165 % FS); 0.153 % FS in the sign-off run of
+702d4ea, all schematic.
 
 ## Area
 
 Drawn (the blocks' own layouts, `make layout`; bounding boxes from `tools/layout_png.py`):
 block 1b, the capacitor array (rescap, with its substrate tap ring and Cs's vss shields), 331.70 x 451.92 um = 0.150 mm^2; block 1a, the OTA,
-209.98 x 267.20 um = 0.056 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
+209.98 x 259.66 um = 0.055 mm^2. Not drawn, estimated from the schematic's capacitors (cap_cmim,
 1.5 fF/um^2) and devices: bias (4,200 um^2 of capacitors), summer (1,600), clkgen (800), the
 switches and the quantizer, about 0.02 to 0.03 mm^2 with their devices; the sequencer through
 the kit's flow has a 115 x 115 um die (0.013 mm^2, flow/config.mk). The macro is expected near

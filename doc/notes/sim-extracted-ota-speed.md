@@ -24,6 +24,12 @@ finding), `rusage all`:
 The first 12 us (A against C) hold the wake-up, where the OTA is idle for the first 5 us; the
 clocked loop's ratio (above, with the schematic's capacitor array too) is larger, 2 to 3.
 
+One whole run with both extractions went through: the tt run of the first command above (the
+three samples were stopped at about 15 us to free the machine) took 108.4 min of wall time
+(its t_start / t_end stamps) on a machine carrying 8 to 13 runnable processes, and read err_pct
+0.1432 %FS and power_uw 191.4 (circuits of 3553f2e with the array's third attempt and the CMFB's
+1 pF Cc; extracted OTA and array). The bench's time-out is 110 min.
+
 **Cause.** The OTA's extraction is 279 transistor instances (one per drawn finger: the input
 pair alone is 80 fingers, the tail, tail leg and iop diode 34, the top sources and legs 32) and
 34 rppd segments, against 52 transistors (with ng up to 40) and 4 resistors in the schematic.
