@@ -18,3 +18,11 @@ cycles with 1 ns edges whose last fall goes to the held level (hold = 1 keeps it
 lets it fall and holds it low), and the deck uses KLU as the ramp deck does. Both runs reach
 30 us at fast: i_high_ua 1.353, i_low_ua 1.364, i_ua 1.364 uA against the 1 uA limit (signoff
 sim pd --corner fast, schematic). The power-down current itself is open (signoff/pending).
+
+Again (sign-off run of a8c5d70, `.ci/run` on a clean clone): with the OTA's CMFB Cc changed from
+1 to 0.5 pF the deck's first run stopped at 4.70 us at fast, during the wake-up ("timestep too
+small", trouble at vcm), so pd_current had no figure. Scratch copies of a8c5d70 with only the
+deck's .tran changed, each through `signoff sim signoff/munsdm.toml pd --corner fast --samples
+0 -j 1`: a 2 ns maximum step stopped at 5.15 us (at en's fall in the first run); a 1 ns maximum
+step, as the ramp deck has, ran both runs through in 24.7 min: i_ua 0.765 uA (clock held low;
+0.751 held high), met. Fix: the deck's 1 ns maximum step, and the bench's time-out 45 min.
