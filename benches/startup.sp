@@ -1,4 +1,4 @@
-startup: bias reference start-up from a supply ramp and from en with the supply up, settled currents against a live-state operating point, vcmi under the switched plates
+startup: bias reference start-up from supply ramps of 1 us to 1 ms and from en with the supply up, settled currents against a live-state operating point, vcmi under the switched plates
 * The bias cell alone, loaded by stand-ins of its consumers:
 *   ion_ota -> diode-connected NMOS (the OTA's current input), ion_q -> diode-connected NMOS
 *   (the quantizer's), iop_ota <- diode-connected PMOS (the OTA's), vcmi -> 0.2 pF of wiring
@@ -19,8 +19,15 @@ startup: bias reference start-up from a supply ramp and from en with the supply 
 *    supply ramp starts the loops by itself through the devices' capacitances (a copy of the
 *    cell without its kick devices started from the ramp at every corner), so the ramp alone
 *    cannot show that the start-up works; this case can.
+* 4. slow supply ramps with en high throughout: three more bias cells (XB10, XB100, XB1000), each
+*    on its own supply that ramps from 0 to vdd in 10 us, 100 us and 1 ms, with en from a kit
+*    inverter on that supply whose input sits at vss (en follows the supply, as in case 2) and
+*    the same consumer stand-ins. A fast ramp starts the loops through the devices' capacitances
+*    before the start-up acts; a slow one leaves the start-up alone to bring the reference to its
+*    design point. tran from zero (uic) to 7.9 us after the slowest ramp ends.
 * Figures:
-*   settle_us   the worse of settle_ramp_us and settle_en_us; 999 if either case fails
+*   settle_us   the worst of settle_ramp_us, settle_en_us and the three of case 4; 999 if any
+*               case fails
 *   settle_ramp_us  case 2: from vdd at its final value (1 us) until every delivered current
 *               stays within 1 % of its settled value (mean over 8.5..8.9 us); 999 if any settled
 *               current is more than 25 % from its design value, or the design point itself is
@@ -30,6 +37,10 @@ startup: bias reference start-up from a supply ramp and from en with the supply 
 *   settle_en_us    case 3: the same from en's rise (1 us), settled value the mean over
 *               8.5..8.9 us, the same design values and the same 25 % live check; 999 also if
 *               that transient stops before its end
+*   settle_ramp10_us, settle_ramp100_us, settle_ramp1000_us   case 4: as settle_ramp_us, from
+*               the end of the 10 us, 100 us and 1 ms ramp, settled value the mean over 7.5..7.9 us
+*               after it, the same design values and the same 25 % live check; 999 also if that
+*               transient stops before its end
 *   i_ota_n_ua, i_ota_p_ua, i_q_ua   settled delivered currents
 *   vcmi_v, bias_ok_v                at 8.9 us
 *   i_bias_ua   the cell's own current: its vdd current less the currents it sources
@@ -68,8 +79,10 @@ Rvg vgs vg 200
 * run gates both off before 9 us and after 16 clocks (falls in the gap after the 16th ph1).
 * Vph2 and Vrun have dc = vdd so that the op (step 1) sees ph2 closed and the plates defined at
 * 0.35 V (with both gates open the floating plates stopped the op at the slow corner).
-Vph1 ph1s 0 dc 0 pulse(0 {vdd} 9.1953125u 1n 1n 185n 390.625n)
-Vph2 ph2s 0 dc {vdd} pulse(0 {vdd} 9u 1n 1n 185n 390.625n)
+* 17 pulses each (the 8th pulse value): the gates stop them after 16 clocks, and no edge is left
+* to cut the long transient of case 4 into short steps
+Vph1 ph1s 0 dc 0 pulse(0 {vdd} 9.1953125u 1n 1n 185n 390.625n 17)
+Vph2 ph2s 0 dc {vdd} pulse(0 {vdd} 9u 1n 1n 185n 390.625n 17)
 Vrun runs 0 dc {vdd} pwl(0 0 8.95u 0 8.951u {vdd} 15.246u {vdd} 15.247u 0)
 Rph1 ph1s ph1i 1k
 Rph2 ph2s ph2i 1k
@@ -102,6 +115,47 @@ Vionq2 ionq2 m2 0
 XLM2 m2 m2 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cwv2 vcmi2 0 0.2p
 XOK2 okb2 bias_ok2 vdd2 0 sg13g2_inv_1
+
+* ---- case 4: supply ramps of 10 us, 100 us and 1 ms, en high throughout ----
+* dc 0: the cells are unpowered in the op of case 1 and 3; case 4's transient starts from zero
+Vsup10 vdd10 0 dc 0 pwl(0 0 10u {vdd})
+XIEN10 en10 enin10 vdd10 0 sg13g2_inv_1
+Renc10 enin10 0 1k
+XB10 en10 ion10 iop10 ionq10 vcmi10 bias_ok10 vdd10 0 bias
+Vion_r10 ion10 k10 0
+XLK10 k10 k10 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Viop_r10 j10 iop10 0
+XLJ10 j10 j10 vdd10 vdd10 sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vionq_r10 ionq10 h10 0
+XLH10 h10 h10 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwv10 vcmi10 0 0.2p
+XOK10 okb10 bias_ok10 vdd10 0 sg13g2_inv_1
+
+Vsup100 vdd100 0 dc 0 pwl(0 0 100u {vdd})
+XIEN100 en100 enin100 vdd100 0 sg13g2_inv_1
+Renc100 enin100 0 1k
+XB100 en100 ion100 iop100 ionq100 vcmi100 bias_ok100 vdd100 0 bias
+Vion_r100 ion100 k100 0
+XLK100 k100 k100 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Viop_r100 j100 iop100 0
+XLJ100 j100 j100 vdd100 vdd100 sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vionq_r100 ionq100 h100 0
+XLH100 h100 h100 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwv100 vcmi100 0 0.2p
+XOK100 okb100 bias_ok100 vdd100 0 sg13g2_inv_1
+
+Vsup1000 vdd1000 0 dc 0 pwl(0 0 1000u {vdd})
+XIEN1000 en1000 enin1000 vdd1000 0 sg13g2_inv_1
+Renc1000 enin1000 0 1k
+XB1000 en1000 ion1000 iop1000 ionq1000 vcmi1000 bias_ok1000 vdd1000 0 bias
+Vion_r1000 ion1000 k1000 0
+XLK1000 k1000 k1000 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Viop_r1000 j1000 iop1000 0
+XLJ1000 j1000 j1000 vdd1000 vdd1000 sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vionq_r1000 ionq1000 h1000 0
+XLH1000 h1000 h1000 0 0 sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cwv1000 vcmi1000 0 0.2p
+XOK1000 okb1000 bias_ok1000 vdd1000 0 sg13g2_inv_1
 
 * live state of the two loops, for the op only (tran uses uic)
 .nodeset v(xb.nn)=0.2 v(xb.cb)=0.25 v(xb.pp)={vdd-0.45} v(xb.cp)={vdd-0.45} v(xb.ca)=0.5
@@ -265,12 +319,80 @@ if tend ge 8.999u
 else
   echo "en case: the transient stopped at $&tend s, before its end: printed as failed"
 end
+* ---- 4. slow supply ramps from zero with en high (XB10, XB100, XB1000) ----
+* only the delivered currents of case 4 are kept (the whole circuit over 1 ms would take GB)
+save vion_r10#branch viop_r10#branch vionq_r10#branch vion_r100#branch viop_r100#branch
+save vionq_r100#branch vion_r1000#branch viop_r1000#branch vionq_r1000#branch
+* maximum step 200 ns: the settling window holds at least two points, and the 1 ms ramp takes
+* some 5000 steps
+tran 10n 1007.9u 0 200n uic
+* (in this transient's plot: a vector made before it would not be found here)
+let settle_r10 = 999
+let settle_r100 = 999
+let settle_r1000 = 999
+let tend = time[length(time) - 1]
+if tend ge 1007.899u
+  let dn = $dnv
+  let dp = $dpv
+  let dq = $dqv
+  let live = (abs(dn / 5u - 1) le 0.25) * (abs(dp / 5u - 1) le 0.25) * (abs(dq / 2u - 1) le 0.25)
+  foreach tr 10 100 1000
+    * the ramp ends at t0; settled value: mean over t0 + 7.5 .. 7.9 us
+    let t0 = $tr * 1e-6
+    let ta = t0 + 7.5e-6
+    let tb = t0 + 7.9e-6
+    let hn = -1
+    let hp = -1
+    let hq = -1
+    meas tran hn avg i(vion_r$tr) from=$&ta to=$&tb
+    meas tran hp avg i(viop_r$tr) from=$&ta to=$&tb
+    meas tran hq avg i(vionq_r$tr) from=$&ta to=$&tb
+    if (hn gt 0) * (hp gt 0) * (hq gt 0)
+      let outn = abs(i(vion_r$tr) / hn - 1) gt 0.01
+      let outp = abs(i(viop_r$tr) / hp - 1) gt 0.01
+      let outq = abs(i(vionq_r$tr) / hq - 1) gt 0.01
+      let win = time lt tb
+      let bad = ((outn + outp + outq) gt 0) * win
+      let tlast = vecmax(bad * time)
+      let settle = (tlast - t0) * 1e6
+      if settle lt 0
+        let settle = 0
+      end
+      let near = (abs(hn / dn - 1) le 0.25) * (abs(hp / dp - 1) le 0.25) * (abs(hq / dq - 1) le 0.25)
+      let hn_ = hn * 1e6
+      let hp_ = hp * 1e6
+      let hq_ = hq * 1e6
+      echo "ramp $tr us case: settled ion_ota $&hn_ uA, iop_ota $&hp_ uA, ion_q $&hq_ uA"
+      if live * near
+        let settle_r$tr = settle
+      else
+        echo "ramp $tr us case: reference not live or settled off its design point: printed as failed"
+      end
+    else
+      echo "ramp $tr us case: a delivered current is zero or its measure failed: printed as failed"
+    end
+  end
+else
+  echo "slow ramp cases: the transient stopped at $&tend s, before its end: printed as failed"
+end
 let settle_w = settle_a
-if settle_b gt settle_a
+if settle_b gt settle_w
   let settle_w = settle_b
+end
+if settle_r10 gt settle_w
+  let settle_w = settle_r10
+end
+if settle_r100 gt settle_w
+  let settle_w = settle_r100
+end
+if settle_r1000 gt settle_w
+  let settle_w = settle_r1000
 end
 echo "settle_ramp_us = $&settle_a"
 echo "settle_en_us = $&settle_b"
+echo "settle_ramp10_us = $&settle_r10"
+echo "settle_ramp100_us = $&settle_r100"
+echo "settle_ramp1000_us = $&settle_r1000"
 echo "settle_us = $&settle_w"
 .endc
 .end
