@@ -14,7 +14,11 @@
 *   (MSH) through a resistive level shift, so a rise of vcmi turns MSH hard on (sinks ~0.2 mA
 *   for a few tens of ns); a plain follower MNP sources when vcmi falls.
 * Start-up: per loop, a weak pull-up against a copy of the loop's current; with the loop at
-*   zero the node goes high and an NMOS pulls the loop's PMOS gate down.
+*   zero the node goes high and an NMOS pulls the loop's PMOS gate down, into a node whose
+*   voltage the loop's detector sees rise with the kick's own current (PTAT: vss, and XMP2's
+*   copy lifts nn; CTAT: cb, so the kick's current flows through R2). Reaches its design point
+*   from supply ramps of 1 us to 1 ms with en high, and from en with the supply up (startup
+*   bench, every corner).
 * Power-down: en low pulls every PMOS gate to vdd and every NMOS gate to vss, and the iop_ota
 *   line to vdd (so the OTA's PMOS mirrors are off); no branch keeps a path from vdd to vss
 *   except through an off long PMOS or an off NMOS sink.
@@ -57,7 +61,10 @@ XMDP sup nn vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDC suc cb vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Kick devices: pull the loop's PMOS gate down while the node is high (small: off once running).
 XMKP pp sup vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMKC cp suc vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* XMKC sinks into cb, not vss: its current goes through R2 and lifts cb, XMDC's gate, so the
+* kick turns itself off. A kick to vss can hold cp (MN4's drain) down at cb, MN4 then carries
+* nothing into R2 and the kick stays on (doc/notes/bias-ctat-kick-lockup.md).
+XMKC cp suc cb vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------- sum: iref = ip + ic into the NMOS self-cascode reference ----------------
 XMP5 an pp vdl vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -207,3 +207,9 @@ corner each (C1-C8). Same columns and severities as above.
        loosen the solution (xtrtol, trapezoidal) changed the bitstream and are not used. With
        the small step a ramp takes about 100 min on one thread: open.
      - ``ramp`` bench at every corner and sample, its run time printed.
+   * - C9
+     - ss, -40 C, vdd ramp of 10 us or more, en high: the CTAT kick held MN4's drain down; bias
+       2.5 times its value.
+     - A
+     - Kick sinks into R2, not vss.
+     - ``startup`` bench, ramps 1 us to 1 ms.

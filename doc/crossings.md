@@ -38,6 +38,13 @@ together and cancel. The reference's current is set through an rppd resistor, so
 comes straight through; the OTA's slew and the legs' current (hold_recharge) scale with it.
 Listed in signoff/pending (bias_passives).
 
+The startup bench as it stands (supply ramps of 1 us to 1 ms with en high, and en's rise with
+the supply up) on the bias cell as it stands, run once more at the cold crossings (`signoff sim
+signoff/crossings.toml startup --corner C`, schematic; fs from a scratch copy of that
+configuration with a corner fs, 1.08 V, -40 C, res and cap wcs added): settle_us 0.698 at
+ss_cold_hv, 0.551 at ss_passives_bcs and 0.722 at fs, every case live; ion_ota 5.17, 6.16 and
+4.31 uA.
+
 ## Step and hold
 
 Second run (above). For comparison, the same step bench at tt on the same circuits (`signoff sim

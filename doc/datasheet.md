@@ -91,10 +91,10 @@ Bench figures without a row, from the sign-off run (schematic):
 | OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 124.0 | 117.9 | 127.6 |
 | eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4; see below) | 3.08e-3 | no figure (the deck stops) | 3.55e-3 |
 | a step per trim code (`trim.da_per_code`; design 2.5e-4) | 3.13e-4 | no figure | 3.24e-4 |
-| bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 5.00, 4.98, 2.00 |
-| bias own current, uA (`startup.i_bias_ua`) | 10.58 | 9.93 | 11.15 |
-| bias off current, nA (`startup.i_off_na`) | 10.5 | 0.36 | 84.2 |
-| vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.300 |
+| bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`; see below) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 4.94, 4.93, 1.98 |
+| bias own current, uA (`startup.i_bias_ua`; see below) | 10.58 | 9.93 | 11.05 |
+| bias off current, nA (`startup.i_off_na`; see below) | 10.7 | 0.36 | 84.6 |
+| vcmi, V (`startup.vcmi_v`; see below) | 0.302 | 0.300 | 0.298 |
 | in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.8e-9 | 7.2e-9 | 1.26e-8 |
 | of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.1e-9 | 5.9e-9 | 1.04e-8 |
 | SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.8 | 68.7 | 66.9 |
@@ -102,6 +102,10 @@ Bench figures without a row, from the sign-off run (schematic):
 | hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.084 | 0.123 | 0.058 |
 | ramp: sinc3 tracking error, % FS (`ramp.err_pct`) | 0.165 | 0.192 | 0.263 |
 | ramp: supply power, uW (`ramp.power_uw`) | 189.2 | 206.3 | 213.1 |
+
+The four bias rows are from the startup bench, one corner a run (`signoff sim
+signoff/munsdm.toml startup --corner C`, schematic), on the bias cell as it stands, whose CTAT
+kick sinks into R2 (doc/notes/bias-ctat-kick-lockup.md), not from the sign-off run.
 
 Ramp over three mismatch samples at tt: err_pct 0.36 to 0.95 % FS, 176.0 to 184.7 uW. The noise
 figures are a .noise estimate of the two phase networks (benches/noise.sp), not a loop
