@@ -80,7 +80,9 @@ The model's SNDR sits at the noise bench's ceiling (67.8 / 68.7 / 66.9 dB at tt 
 the OTA is not chopped yet, and its 1/f noise is 80-82 % of the in-band noise. The rows sndr
 and sndr_mismatch (72 dB) are not met; see `signoff/pending`.
 
-Bench figures without a row, from the sign-off run (schematic):
+Bench figures without a row, from the sign-off run (schematic) before the reference's CTAT
+kick change, which lowered the bias currents at fast by 1.1 % (the bias rows and the README's
+table are from after it):
 
 | bench figure (no row) | tt | slow | fast |
 |---|---|---|---|
