@@ -57,7 +57,7 @@ Results (bench figures without a row).
 |---|---|---|---|
 | settle_us, the worst of five start-ups: from the end of a supply ramp from 0 of 1 us, 10 us, 100 us or 1 ms with en high throughout, and from en's rise with the supply up | 0.48 / 0.75 / 0.69 | startup bench (signoff sim, corners tt / slow / fast, one a run) | schematic |
 | of it, from the end of the 1 us ramp; the 10 us ramp; the 100 us and 1 ms ramps | 0.44 / 0.49 / 0.26; 0.045 / 0.035 / 0.059; 0 | as above | schematic |
-| settle_us at the -40 C crossings ss 1.32 V, ss with bcs passives 1.08 V, fs 1.08 V (the same five start-ups) | 0.70 / 0.55 / 0.72 | startup bench (signoff sim on signoff/crossings.toml, and on a scratch copy of it with the fs corner added) | schematic |
+| settle_us at the -40 C crossings ss 1.32 V, ss with bcs passives 1.08 V, fs 1.08 V (the same five start-ups) | 0.70 / 0.55 / 0.72 | startup bench (signoff sim on a scratch copy of signoff/crossings.toml, its corners unchanged and the fs corner added) | schematic |
 | vcmi_err_mv: 38 pF of plates from 0.35 V onto vcmi each ph1, 50 ns after | 5.1 / 2.4 / 4.0 | startup bench (signoff sim, corners tt / slow / fast, one a run) | schematic |
 | the same with the plain follower alone (before the FVF output), mV | 44 / 46 / 44 | startup bench (signoff sim, corners tt / slow / fast) | schematic |
 | delivered currents over the consumers' node ranges (0.35..0.75 V) | vary < 1 % | a DC sweep in a plain ngspice run, not a bench, made before the FVF output; not rerun since | schematic |

@@ -39,9 +39,9 @@ comes straight through; the OTA's slew and the legs' current (hold_recharge) sca
 Listed in signoff/pending (bias_passives).
 
 The startup bench as it stands (supply ramps of 1 us to 1 ms with en high, and en's rise with
-the supply up) on the bias cell as it stands, run once more at the cold crossings (`signoff sim
-signoff/crossings.toml startup --corner C`, schematic; fs from a scratch copy of that
-configuration with a corner fs, 1.08 V, -40 C, res and cap wcs added): settle_us 0.698 at
+the supply up) on the bias cell as it stands, run once more at the cold crossings (`signoff sim CONFIG startup --corner C`, schematic, one
+corner a run, where CONFIG is a scratch copy of signoff/crossings.toml, not committed, with its
+corners unchanged and a corner fs, 1.08 V, -40 C, res and cap wcs added): settle_us 0.698 at
 ss_cold_hv, 0.551 at ss_passives_bcs and 0.722 at fs, every case live; ion_ota 5.17, 6.16 and
 4.31 uA.
 

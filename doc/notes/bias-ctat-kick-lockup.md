@@ -32,8 +32,9 @@ within 1e-4 from ramps of 1 us to 10 ms, with en from an inverter, tied to vdd o
 into the ramp, at tt, slow, fast and the -40 C crossings ss 1.32 V, fs 1.08 V and 1.32 V, sf
 1.08 V and 1.32 V, ss with bcs passives at 1.08 V and 1.32 V, ff and tt at -40 C.
 
-At the cold crossings the startup bench (`signoff sim signoff/crossings.toml startup`, and a
-scratch copy of that configuration with fs, 1.08 V, -40 C, wcs) read settle_us 0.698 at ss
+At the cold crossings the startup bench (`signoff sim CONFIG startup`, one corner a run, CONFIG
+a scratch copy of signoff/crossings.toml with its corners unchanged and fs, 1.08 V, -40 C, wcs
+added) read settle_us 0.698 at ss
 1.32 V, 0.551 at ss with bcs passives and 0.722 at fs, every case live; at fs the delivered
 currents sit 14 % low (ion_ota 4.31 uA), inside the bench's 25 % but a spread of the kind that
 signoff/pending lists as bias_passives. The wake bench (`signoff sim signoff/munsdm.toml wake`,
