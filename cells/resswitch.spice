@@ -25,26 +25,32 @@
 + ph1 ph1d ph1d_b ph2 ph2d ph2d_b ph1x ph1dx ph1dx_b ph2x ph2dx ph2dx_b
 + ph1y ph1dy ph1dy_b ph2y ph2dy ph2dy_b dp dp_b dn dn_b int_rst trim0 trim1 trim2 trim3 vdd vss
 
-* ---- Cs input switches: bootstrapped NMOS, Vgs about 0.9 vdd whatever the input (0.14..1.06 V).
+* ---- Cs input switches: bootstrapped NMOS, Vgs 0.8 to 0.9 vdd whatever the input (0.14..1.06 V).
 * Nodes per side (p shown as bp_*): t, b the boost capacitor's plates, g the switch gate, x the
-* gate of the PMOS that joins t to g, k and m the middle nodes of the two pull-down stacks.
+* gate of the PMOS that joins t to g, k the middle node of the stack from x to b, m the middle
+* node of g's pull-down.
 * Off (ph1d low): b to vss (XMB1), t to vdd (XMB2, its gate g at vss), g to vss (XMB6 + XMB7),
-*   x held at t (XMB4), so the boost capacitor charges to vdd.
-* On (ph1d high): x is pulled to vss by XMB9 through XMB5; XMB3 then joins t to g, g rises,
-*   XMB8 joins b to the input and t rides to vin + 0.9 vdd: the gate never goes more than vdd
-*   above the input. The turn-on does not rest on any floating node:
-*   x is pulled to the rail, not to the bottom plate (the first cut pulled x to b, which floated
-*   between XMB1's release and XMB8's turn-on, and the switch never closed).
-*   XMB4 is the one device that XMB9 overpowers at the turn-on, for the few hundred ps until g
-*   rises and turns it off: it is kept weak (0.3 um / 0.5 um) against the 2 um stack.
-* XMB5 (gate at vdd) keeps XMB9's drain below vdd - Vt: at the turn-off x follows t, which is
-* still near vin + 0.9 vdd until b reaches vss. While on, x = 0 and XMB3's gate holds
-* vin + 0.9 vdd (up to about 2 V at fast, at the input's top): an oxide-stress item for layout
-* review, not checked by any bench here.
+*   x held at t (XMB4), so the boost capacitor charges to vdd and XMB3 is off.
+* On (ph1d high): XMB9 pulls x through XMB5 to b, which XMB1 has just let go at vss; XMB3 then
+*   joins t to g, g rises, XMB8 joins b to the input and t rides to vin plus the boost. XMB10,
+*   gated by g, then holds x at b at any input: t, g, x and b all follow the input, and no oxide
+*   carries more than the boost capacitor's voltage, which is at most vdd.
+*   The turn-on rests on no fight and no floating node: at ph1d's rise b holds vss on its own
+*   capacitance, x's charge shares onto it, and the keeper XMB4 (a 0.3 um / 0.5 um PMOS) is weak
+*   against the kick stack (0.3 um / 0.13 um and 2 um / 0.13 um NMOS) and turns off as g rises.
+* Turn-off (ph1d falls): XMB9 opens, XMB1 takes b to vss and XMB6 + XMB7 take g down; XMB4
+*   takes x back up to t as g falls, and XMB10 lets go. XMB5 (gate at vdd) keeps k below
+*   vdd - Vt while x rides up with t.
+* Largest gate-oxide voltage, |Vgs| or |Vgd| of any device of both bootstraps and switches held
+*   for 10 ns or more: the supply, 1.200 / 1.080 / 1.320 V at tt / slow / fast, with the input at
+*   +1 FS and -1 FS; the edges add spikes of up to 1.48 V (fast, XMB5 at the turn-on) that last
+*   under 0.3 ns (oxide bench, row switch_oxide; signoff sim, schematic, corners tt / slow / fast).
 * Sizes: boost cap 0.2 pF (11.5 um square), ten times the gate node's load (the switch's 5 um
-*   gate, XMB8, XMB2, XMB4 and the junctions), so g reaches about 0.9 vdd above the input;
+*   gate, XMB8, XMB2, XMB4 and the junctions), so g rises to 0.8 to 0.9 vdd above the input;
 *   the switch 5 um / 0.13 um, about 150 Ohm at Vgs ~1 V at tt: tau 0.3 ns with Cs = 2 pF;
-*   XMB3 2 um and the x stack 2 um + 2 um so that g rises within a few ns; the rest 1 um.
+*   XMB3 2 um so that g is halfway up within 0.8 ns of ph1d's rise; XMB9 0.3 um: as ph1d falls it returns its channel
+*   charge to b and, through XMB8, to the input, so it is no larger than the kick needs; XMB10
+*   0.3 um / 2 um, weak against XMB4 at the turn-off; the rest 1 um (XMB5 2 um).
 * p side
 XCBP bp_t bp_b cap_cmim w=11.5u l=11.5u
 XMB1P bp_b ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,7 +58,8 @@ XMB2P bp_t bp_g vdd bp_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMB3P bp_g bp_x bp_t bp_t sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB4P bp_x bp_g bp_t bp_t sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5P bp_x vdd bp_k vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB9P bp_k ph1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB9P bp_k ph1d bp_b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB10P bp_x bp_g bp_b vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB6P bp_g vdd bp_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB7P bp_m ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB8P bp_b bp_g inp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,7 +71,8 @@ XMB2N bn_t bn_g vdd bn_t sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMB3N bn_g bn_x bn_t bn_t sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB4N bn_x bn_g bn_t bn_t sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB5N bn_x vdd bn_k vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB9N bn_k ph1d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB9N bn_k ph1d bn_b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMB10N bn_x bn_g bn_b vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMB6N bn_g vdd bn_m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB7N bn_m ph1d_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB8N bn_b bn_g inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -213,3 +213,9 @@ corner each (C1-C8). Same columns and severities as above.
      - A
      - Kick sinks into R2, not vss.
      - ``startup`` bench, ramps 1 us to 1 ms.
+   * - C10
+     - Bootstrapped input switch: XMB3's gate at vss while on; XMB3's and XMB4's oxides held
+       up to 2.01 V (fast).
+     - A
+     - Gate pulled to the bottom plate, held there by XMB10.
+     - ``oxide`` bench, row switch_oxide.

@@ -129,7 +129,8 @@ quantizer's figures name it for the same sum error); schematic.
 
 ## resswitch, munsdm
 
-No figures recorded in their sources.
+resswitch: its largest gate-oxide voltage is stated in its source's comment (oxide bench, row
+switch_oxide). munsdm: no figures recorded in its source.
 
 ## noise bench
 
