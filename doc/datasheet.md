@@ -51,7 +51,9 @@ noise.
 v = x + 2 r[n] - r[n-1] into the quantizer, r = z^-1/(1 + a z^-1 + z^-2) of u = x - y with
 a = -2 + eps: STF = 1, NTF = (1 + a z^-1 + z^-2)/(1 + eps z^-1). The resonator's state r
 (OTA outputs) is r_volts = 0.24 x 0.8 V x r in FS units. The usable eps window is 5e-4 to
-1.25e-3 (architecture, Loop); the trim steps eps by 2.6e-4 a code.
+1.25e-3 (architecture, Loop); the trim steps eps by design 2.5e-4 a code (the capacitor array's
+source). With the drawn array the trim bench reads 3.20e-4 a code at tt and 3.24e-4 at fast (the
+sign-off run of 95e4050), and the steps are not monotonic (`signoff/pending`, trim_monotonic).
 
 ## Results
 
@@ -79,44 +81,44 @@ code 9 at tt, slow, fast and samples 1, 2, 4, code 10 at samples 3 and 5; eps at
 The model's SNDR sits at the noise bench's ceiling (67.8 / 68.7 / 66.9 dB at tt / slow / fast):
 the OTA is not chopped yet, and its 1/f noise is 80-82 % of the in-band noise. The rows sndr
 and sndr_mismatch (72 dB) are not met; see `signoff/pending`.
+At slow the model's eps and SNDR do not describe the transistor resonator: on large steps it
+compresses (r held near 0.14 V per side, eps fitted over the clocks after the kick 0.040, in a
+scratch run of the step bench, schematic; `signoff/pending`, step_kick), and the model's fit
+does not carry that compression.
 
-Bench figures without a row, from the sign-off run (schematic) before the reference's CTAT
-kick change, which lowered the bias currents at fast by 1.1 % (the bias rows and the README's
-table are from after it):
+Bench figures without a row, from the sign-off run of 95e4050 (schematic, the capacitor array
+extracted):
 
 | bench figure (no row) | tt | slow | fast |
 |---|---|---|---|
-| OTA output swing per side where incremental gain falls to 60 dB, V (`ota_swing.swing_v`, through the model's fit) | 0.416 | 0.372 | 0.457 |
-| OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 40.4 / 4.6 | 38.8 / 4.4 | 41.1 / 4.8 |
-| OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.40 | 6.44 | 5.04 |
+| OTA output swing per side where incremental gain falls to 60 dB, V (`ota_swing.swing_v`, through the model's fit) | 0.416 | 0.372 | 0.458 |
+| OTA slew current per side, legs on / off, uA (`ota.islew_ua`, `islew_off_ua`) | 40.4 / 4.6 | 38.8 / 4.4 | 40.7 / 4.8 |
+| OTA unity-gain frequency, integrating phase, MHz (`ota.ugf_mhz`) | 5.80 | 7.00 | 5.35 |
 | OTA input gm, mS (`ota.gm_ms`; plan: >= 0.8) | 0.83 | 1.01 | 0.71 |
-| OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 124.0 | 117.9 | 127.6 |
-| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4; see below) | 3.08e-3 | no figure (the deck stops) | 3.55e-3 |
-| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 3.13e-4 | no figure | 3.24e-4 |
-| bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`; see below) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 4.94, 4.93, 1.98 |
-| bias own current, uA (`startup.i_bias_ua`; see below) | 10.58 | 9.93 | 11.05 |
-| bias off current, nA (`startup.i_off_na`; see below) | 10.7 | 0.36 | 84.6 |
-| vcmi, V (`startup.vcmi_v`; see below) | 0.302 | 0.300 | 0.298 |
-| in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.8e-9 | 7.2e-9 | 1.26e-8 |
-| of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.1e-9 | 5.9e-9 | 1.04e-8 |
-| SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.8 | 68.7 | 66.9 |
-| the same from the white terms alone, dB (`noise.sndr_white_db`) | 71.8 | 72.2 | 71.4 |
-| hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.084 | 0.123 | 0.058 |
-| ramp: sinc3 tracking error, % FS (`ramp.err_pct`) | 0.165 | 0.192 | 0.263 |
-| ramp: supply power, uW (`ramp.power_uw`) | 189.2 | 206.3 | 213.1 |
+| OTA average supply current at the legs' duty, uA (`ota.i_ota_ua`) | 124.0 | 117.9 | 126.2 |
+| eps = a + b + 1 at trim code 8 (`trim.eps_08`; design 8e-4; see below) | 3.07e-3 | 7.22e-3 | 3.52e-3 |
+| a step per trim code (`trim.da_per_code`; design 2.5e-4) | 3.20e-4 | -2.2e-6 | 3.24e-4 |
+| bias currents delivered, uA: ion_ota, iop_ota, ion_q (`startup`) | 5.00, 4.99, 2.00 | 4.97, 4.97, 1.99 | 4.94, 4.93, 1.98 |
+| bias own current, uA (`startup.i_bias_ua`) | 10.58 | 9.93 | 11.05 |
+| bias off current, nA (`startup.i_off_na`) | 10.7 | 0.36 | 84.6 |
+| vcmi, V (`startup.vcmi_v`) | 0.302 | 0.300 | 0.298 |
+| in-band input-referred noise, V^2 (`noise.noise_v2`, .noise estimate, no chopper) | 9.87e-9 | 7.21e-9 | 1.28e-8 |
+| of it OTA 1/f, V^2 (`noise.n_ota_flicker`) | 8.06e-9 | 5.89e-9 | 1.05e-8 |
+| SNDR ceiling at -6 dBFS with the ideal SQNR 73.5 dB, dB (`noise.sndr_ceiling_db`) | 67.7 | 68.7 | 66.9 |
+| the same from the white terms alone, dB (`noise.sndr_white_db`) | 71.7 | 72.1 | 71.4 |
+| hold-phase recharge error at r = 3.2 FS units (`hold.recharge_err`; limit 1e-3) | 0.084 | 0.123 | 0.065 |
+| ramp: sinc3 tracking error over a ramp from -0.5 to +0.5 FS, % FS (`ramp.err_pct`) | 0.108 | no figure (the transient stops at 83.6 us) | 0.263 |
+| ramp: supply power, uW (`ramp.power_uw`) | 183.3 | no figure | 207.9 |
 
-The four bias rows are from the startup bench, one corner a run (`signoff sim
-signoff/munsdm.toml startup --corner C`, schematic), on the bias cell as it stands, whose CTAT
-kick sinks into R2 (doc/notes/bias-ctat-kick-lockup.md), not from the sign-off run.
-
-Ramp over three mismatch samples at tt: err_pct 0.36 to 0.95 % FS, 176.0 to 184.7 uW. The noise
-figures are a .noise estimate of the two phase networks (benches/noise.sp), not a loop
-simulation. The power-down current at fast is 0.765 uA (limit 1 uA; `signoff sim
+Ramp over three mismatch samples at tt in that run: err_pct 0.35 to 1.10 % FS, 170.3 to 178.3
+uW. The noise figures are a .noise estimate of the two phase networks (benches/noise.sp), not a
+loop simulation. The power-down current at fast was 0.765 uA (limit 1 uA; `signoff sim
 signoff/munsdm.toml pd --corner fast` on a8c5d70 with the deck's 1 ns maximum step; per block in
-doc/notes/pd-current-split.md). With the drawn array the trim bench's eps rises on 9 of its 15
-steps at tt and fast and lies far above the model's (3.08e-3 at code 8 at tt against the model's
-about 4.7e-4): its cause is open (`signoff/pending`, trim_monotonic); the trim at slow gives no
-figure (its deck stops). The quantizer's
+doc/notes/pd-current-split.md); in the sign-off run of 95e4050 its deck stopped at 0.80 us and
+gave no figure (`signoff/pending`, pd_current). With the drawn array the trim bench's eps rises
+on 9 of its 15 steps at tt and fast and lies far above the model's (3.07e-3 at code 8 at tt
+against the model's about 4.7e-4): its cause is open (`signoff/pending`, trim_monotonic); at slow
+it lies near 7.2e-3 at every code. The quantizer's
 input-referred offset is 0.5 mV at the corners (the bench's 2 mV steps resolve it to 1 mV) and
 -4.3 to +10.6 mV over the five mismatch samples (through the model's fit): the loop shapes it as
 it does the quantization error, but it is far above the plan's budget (see `signoff/pending`).

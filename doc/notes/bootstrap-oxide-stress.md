@@ -51,3 +51,15 @@ step_track before: 6.09e-5 / 3.62e-5 / 1.065e-4 FS):
   capacitor drained into g's pull-down (at +1 FS, tt, x went to -0.40 V, t to 0.60 V). Either
   switch gate stayed above 50 mV for up to 9.7 / 127 / 4.6 ns after ph1d's fall; now up to
   3.4 / 6.5 / 2.9 ns.
+
+**In the sign-off run of 95e4050** (`.ci/run` on a clean clone; 6697 s for `make test`) the
+oxide and step figures were as above, and power fell to 183.3 uW at tt (189.2 uW before; not
+split by block: the old turn-off, which left XMB3 on while XMB2 and g's pull-down were on, is a
+likely path, not measured). Three rows that held before did not:
+- ramp at slow: the transient stopped on 'timestep too small' at 83.604 us (0.192 % FS before);
+- pd_current at fast: the deck's first run stopped on 'timestep too small' at 0.7987 us, trouble
+  with node vcm, during the wake-up and before ph1 rises (0.7646 uA before);
+- ramp_mismatch: 1.1023 % FS at tt sample 1 against 1 (0.9738 before); tt and fast at the nominal
+  devices read as before to four digits.
+Causes not found; they stand in signoff/pending. The trim bench at slow, which stopped before,
+ran through (steps_up 7, eps 7.2e-3 to 7.6e-3 at every code).
